@@ -2,13 +2,14 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/zh_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test demo signoff clean
+.PHONY: all netlists layout crossings test demo signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +20,43 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o $(abspath $(@D)) -N $(@F) $(abspath $<) >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
 
+# Magic exits 0 even when its script fails, so the script removes the old GDS
+# first and the rule checks that a new one exists
+layout: build/layout/zh_ota.gds doc/plots/zh_ota_layout.png
+
+build/layout/zh_ota.gds: layout/zh_ota.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/zh_ota.tcl </dev/null
+	test -s $@
+
+doc/plots/zh_ota_layout.png: build/layout/zh_ota.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+# Crossings of process, supply, temperature and passives, outside CI. sf and fs
+# run only where an NMOS and a PMOS share the work. signoff exits 1 on the
+# typical-only rows, which are printed here but not judged.
+CROSSINGS := signoff/crossings/zap_hush_crossings.toml
+CROSSING_CORNERS := ss_1p32V_0C,ff_1p08V_70C,ss_1p08V_0C_bcs,ff_1p32V_70C_wcs
+SKEWED_CORNERS := sf_1p08V_0C,fs_1p08V_0C
+SKEWED_BENCHES := switches comparator clockgen
+CROSSING_BENCHES := dac_logic bias_startup ota1 ota2 cmfb sampling int1_headroom
+TYPICAL_ONLY := ota1_supply_current|ota2_supply_current|bias_supply_current
+
+crossings: netlists layout
+	signoff validate $(CROSSINGS)
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(SKEWED_BENCHES) $(CROSSING_BENCHES); do \
+		corners=$(CROSSING_CORNERS); \
+		case " $(SKEWED_BENCHES) " in *" $$bench "*) corners=$$corners,$(SKEWED_CORNERS);; esac; \
+		signoff sim $(CROSSINGS) $$bench --corner $$corners -j 2 --out build/crossings/$$bench \
+			>build/crossings/$$bench.log 2>&1; \
+		cat build/crossings/$$bench.log; \
+		grep -q '^row ' build/crossings/$$bench.log || status=1; \
+		grep -E '^row [a-z0-9_]+, (missed|not measured)' build/crossings/$$bench.log \
+			| grep -Evq '^row ($(TYPICAL_ONLY)),' && status=1; \
+	done; \
+	exit $$status
+
 test:
 	python3 -m pytest -q tests
 
@@ -26,7 +64,7 @@ test:
 demo: netlists
 	signoff sim signoff/zap_hush.toml modulator --corner typ_1p20V_27C
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/zap_hush.toml
 
 clean:

@@ -2,8 +2,9 @@
 .param vsupply={vdd}
 .csparam vsupply={vdd}
 
-* supply ramp
-vramp supply 0 pwl(0 0 10u {vsupply})
+* supply ramp, 10 us and then 1 ms
+.param tramp=10u
+vramp supply 0 pwl(0 0 {tramp} {vsupply})
 rsupply supply vdd 10
 vss vss 0 0
 
@@ -17,8 +18,17 @@ xload2 load2 load2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=
 
 .control
 set num_threads=1
+
+* every figure is printed once for each ramp, and each is judged
+foreach ramp 10e-6 1e-3
+alterparam tramp = $ramp
+reset
 save v(vdd) i(vib1) i(vib2) i(vramp) @n.xdut.xmsu.nsg13_lv_nmos[ids] @n.xdut.xmpu4.nsg13_lv_pmos[ids]
-tran 50n 100u
+let tstop = $ramp + 90e-6
+let tstep = $ramp / 200
+unlet t90
+unlet tsettle
+tran $&tstep $&tstop
 
 * reference is the core unit, IB1 over its four units
 let iref = i(vib1)/4
@@ -33,6 +43,8 @@ meas tran tsettle when error=0.05 cross=last
 let delay = tsettle - t90
 let settle_us = 1e6*(delay + abs(delay))/2
 
+* Only the injector's current enters the core, so the release figure counts it
+* alone. The sensor's bleed flows at all times and is printed apart.
 let injector = @n.xdut.xmsu.nsg13_lv_nmos[ids]
 let bleed = @n.xdut.xmpu4.nsg13_lv_pmos[ids]
 let supply = -i(vramp)
@@ -52,5 +64,6 @@ echo "idd_ua = $&idd_ua"
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 echo "bleed_na = $&bleed_na"
+end
 .endc
 .end

@@ -14,7 +14,11 @@ vlo lo 0 0
 
 .subckt int1_phase s1 s1b s2 s2b cm_drive vdd vss hi lo swing=0
 vdda vdda 0 {vsupply}
-ib vdd ib 2u
+
+* bias from zh_bias on its own supply, so vdda carries the op-amp's current alone
+vddb vddb 0 {vsupply}
+xbias ib ib2 vddb vss zh_bias
+xib2 ib2 ib2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * references and input, each through its source resistance
 vcm_src vcm_s 0 0.6
@@ -100,10 +104,11 @@ save xph1.ainp xph1.ainn xph1.jp xph1.jn xph1.outp xph1.outn
 + xph3.ainp xph3.ainn xph3.outp xph3.outn
 + v.xph1.vinjp#branch v.xph1.vinjn#branch v.xph1.vretp#branch v.xph1.vretn#branch
 + v.xph2.vinjp#branch v.xph2.vinjn#branch v.xph2.vretp#branch v.xph2.vretn#branch
-+ vcmt1#branch vcmt2#branch v.xph1.vdda#branch
++ vcmt1#branch vcmt2#branch v.xph1.vdda#branch v.xph1.vddb#branch
 
 op
 let idd_ua = -i(v.xph1.vdda)*1e6
+let bias_idd_ua = -i(v.xph1.vddb)*1e6
 
 * differential loop, voltage then current injection
 ac dec 40 1 100Meg
@@ -183,12 +188,14 @@ let pm_phi2_deg = ac2.pm2
 let cm_pm_phi1_deg = ac4.cmpm1
 let cm_pm_phi2_deg = ac4.cmpm2
 let idd_ua = op1.idd_ua
+let bias_idd_ua = op1.bias_idd_ua
 echo "gain_db = $&gain_db"
 echo "gain_swing_db = $&gain_swing_db"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "idd_ua = $&idd_ua"
+echo "bias_idd_ua = $&bias_idd_ua"
 echo "pm_phi1_deg = $&pm_phi1_deg"
 echo "pm_phi2_deg = $&pm_phi2_deg"
 echo "cm_pm_phi1_deg = $&cm_pm_phi1_deg"

@@ -15,7 +15,11 @@ vlo lo 0 0
 
 .subckt int2_phase s1 s1b s2 s2b cm_drive q qb vdd vss hi lo
 vdda vdda 0 {vsupply}
-ib vdd ib 1u
+
+* bias from zh_bias on its own supply, so vdda carries the op-amp's current alone
+vddb vddb 0 {vsupply}
+xbias ib1 ib vddb vss zh_bias
+xib1 ib1 ib1 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * references, each through 50 ohm
 vcm_src vcm_s 0 0.6
@@ -98,10 +102,11 @@ save xph1.ainp xph1.ainn xph1.jp xph1.jn xph1.outp xph1.outn
 + xph2.ainp xph2.ainn xph2.jp xph2.jn xph2.outp xph2.outn
 + v.xph1.vinjp#branch v.xph1.vinjn#branch v.xph1.vretp#branch v.xph1.vretn#branch
 + v.xph2.vinjp#branch v.xph2.vinjn#branch v.xph2.vretp#branch v.xph2.vretn#branch
-+ vcmt1#branch vcmt2#branch v.xph1.vdda#branch
++ vcmt1#branch vcmt2#branch v.xph1.vdda#branch v.xph1.vddb#branch
 
 op
 let idd_ua = -i(v.xph1.vdda)*1e6
+let bias_idd_ua = -i(v.xph1.vddb)*1e6
 
 * differential loop, voltage then current injection
 ac dec 40 1 100Meg
@@ -177,11 +182,13 @@ let pm_phi2_deg = ac2.pm2
 let cm_pm_phi1_deg = ac4.cmpm1
 let cm_pm_phi2_deg = ac4.cmpm2
 let idd_ua = op1.idd_ua
+let bias_idd_ua = op1.bias_idd_ua
 echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "idd_ua = $&idd_ua"
+echo "bias_idd_ua = $&bias_idd_ua"
 echo "pm_phi1_deg = $&pm_phi1_deg"
 echo "pm_phi2_deg = $&pm_phi2_deg"
 echo "cm_pm_phi1_deg = $&cm_pm_phi1_deg"

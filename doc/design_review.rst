@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification and the plan and worked concrete cases through it by hand. Each
+specification and the plan and worked concrete cases through it by
+calculation from the plan's figures, without simulation. Each
 fault below came with its failing case. The plan was changed for every one of
 them and no limit was eased. The last column names the bench, row or run of
 this project that covers the fix. A row on a part that is not built yet names
@@ -27,6 +28,7 @@ the pending entry that stands for it.
        closes the loop through the real gates with Cs1 and the 10 kohm source in
        both phases.
      - switches bench (row switch_ron_loop), ota1 bench (row ota1_phase_margin)
+       on the extracted zh_ota
    * - 2
      - In phi1 the Cs1 charge flows through the source, the input gate and the
        feedback gate in series. With 37 kohm each the time constant is 252 ns and
@@ -42,7 +44,8 @@ the pending entry that stands for it.
      - medium
      - phi1 is the phase-margin case. Gain-bandwidth about 2.5 MHz with Cc = 3 pF
        and 6 uA per side in the second stage.
-     - ota1 and ota2 benches (rows ota1_phase_margin, ota2_phase_margin)
+     - ota1 and ota2 benches (rows ota1_phase_margin, ota2_phase_margin) on the
+       extracted zh_ota
    * - 4
      - The OTA1 sampled-noise term was counted with Cc = 1 pF. Recomputed at about
        (4/3)(1+alpha)kT/Cc a sample in both phases it is 12 to 14 uVrms, so the
@@ -109,3 +112,22 @@ the pending entry that stands for it.
        bench gets at least 384 consecutive ones, then zeros, checked against an
        unwrapped integer reference.
      - pending entry zap_hush-decimator (the decimator is not built yet)
+   * - 11
+     - Drawn with its routing tracks in alphabetical order, zh_ota ran XP beside
+       XN (80 fF) and OUTP beside OUTN (58 fF), and the OTA1 phase margin at
+       typical fell from 80.3 to 74.7 degrees.
+     - medium
+     - A quiet net between the halves of each differential pair and the nulling
+       resistors next to the spines give 76.5 degrees. The drawn block drops its
+       estimated wire loads, and every bench simulates its extracted netlist.
+     - signoff/zh_ota.toml (drc, lvs, row ota1_gain_drawn), ota1 and ota2 benches
+   * - 12
+     - After P1E closes, the 6 uA class-A sink of OTA1 can't follow the push of
+       the first stage through Cc, and the high output overshoots about 0.11 V.
+       At slow with y1 = +-0.4 V the margin to the rail is 0.164 V against
+       0.15 V, and a worse trajectory would cross it.
+     - high
+     - None built yet. Doubling the sink gives 0.208 V but about 40 uA for OTA1.
+       A class-AB pull-down is planned.
+     - int1_headroom bench (row int1_headroom); pending entry
+       zap_hush:spec:int1_headroom

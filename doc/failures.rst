@@ -66,6 +66,54 @@ CMFB charge law through 100 Mohm and hold the summing nodes through 1 Gohm, and
 start Newton from .nodeset values, because at slow the operating point had fallen
 back to a transient one that ended in a wrong state.
 
+Drawn zh_ota and the redrawn schematics
+---------------------------------------
+
+**Drawn Miller capacitors too small.** The kit's Magic capacitor generator
+caps w and l at 30 um and only prints a warning, so the 44.7 um Miller
+capacitors came out at 30 um. They can't be split either, because the kit's
+netgen setup compares area and perimeter. The layout script raises the
+generator's limits to 50 um.
+
+**Drawn resistors not seen by LVS.** Magic leaves EXTBlock (111/0) out of the
+GDS, so the rppd nulling resistors were not extracted as devices. Growing
+EXTBlock over the poly that touches the resistor marker covered only the two
+heads. layout/extblock.py now draws it over the heads and the resistor marker
+(128/0), grown by 0.18 um.
+
+**Implant and via spacing at the gate contact.** With the gate contact on top
+only, the generator leaves the implant 0.22 um from the gate end without a
+contact (pSD.i, pSD.j need 0.30 um), and on 0.13 um devices it puts the gate
+via pad 0.105 um from the source and drain strips (M2.b). The script moves the
+ring and the gate contact out (set_y_to_guard 0.32, gate_to_polycont 0.35).
+
+**Wire coupling cost phase margin.** With the routing tracks in alphabetical
+order, XP ran beside XN (80 fF) and OUTP beside OUTN (58 fF), and the OTA1
+phase margin at typical fell from 80.3 to 74.7 degrees. The tracks now put a
+quiet net between the two halves of each differential pair, and the resistors
+sit next to the spines: 76.5 degrees differential and 66.1 degrees common mode
+(ota1 bench, extracted, typical).
+
+**Old GDS after a failed layout run.** Magic exits 0 when its Tcl script
+fails, which left the previous GDS in place. The script deletes the GDS first
+and the make rule checks that a new one exists.
+
+**Wire loads refused by LVS.** signoff's LVS rejects the cparasitic wire-load
+estimates of the schematic as ideal elements that can't be drawn. They were
+removed from zh_ota.sch when the layout landed, since every bench now
+simulates the extracted netlist.
+
+**Port order changed by a redraw.** xschem writes the ``*.PININFO`` line in the
+order in which the pin symbols appear in the file, so the first redraw of
+zh_bias moved VDD and VSS to the front. The pin symbols are kept in port order
+at the top of each file, and each redraw was checked by comparing the sorted
+netlist lines with the previous netlist.
+
+**Planted fault lost by a redraw.** The start-up fault patch was written against
+the old zh_bias.sch text and no longer applied after the redraw. It was
+rewritten against the new drawing (the injector gate tied to a VDD label) and
+still fails bias_startup_release (69.5% at typical).
+
 zh_comparator, zh_clockgen and zh_dac_logic
 -------------------------------------------
 
@@ -134,8 +182,8 @@ with a 10 ns step limit at 372 us, and with abstol = 1e-10 and vntol = 1e-5 at
 161 us. Each of these stops came within about a nanosecond of a rising CLK
 edge. Slower CLK edges (5 ns instead of the specified 2 ns) only moved the stop,
 to 918 us in the bench's own settings and to 596 us with the looser abstol. The
-cause is not found yet, so the slow figures of the modulator bench stay open and
-the bench keeps the specified 2 ns edges. The deck also checks that the transient reached its end, because a
+bench keeps the specified 2 ns edges, and the next entry follows the stop
+further. The deck also checks that the transient reached its end, because a
 stopped run had left the later bitstream samples unmeasured and each had been
 counted as -1.
 
@@ -147,6 +195,85 @@ devices, of which the standard-cell logic and clock generator are about two
 fifths. Widening the truncation tolerance (trtol = 20) saved only 18%, and the faster
 trapezoidal settings above are not accurate enough. This is still open. The
 bench has minutes = 60.
+
+**Whole-modulator stop traced to a numerical failure.** Every stop ends the
+same way. The steps grow normally (doubling each step, up to 0.5 to 1 ns) while
+a node of zh_clockgen moves, then Newton fails from the last accepted point at
+every step down to 5e-20 s, where time itself can no longer advance. From an
+accepted state a step that short changes no charge, so no circuit event
+explains it. The node that ngspice names (vrefp, vrefn, vcm or clk) is just the
+first node of the deck without its own source, so the failure is global. The
+last steps of three saved stops (typical at 510.2 us with reltol = 1e-3, slow
+at 78.6 us and 189.9 us with cshunt) all fall on an inverter of the clock
+generator switching on the ramp of its delay capacitor. The clock generator
+alone with its clockgen bench loads stops the same way at slow with
+reltol = 1e-3 (76.17 us, 33 s of CPU), 0.6 ns into a rising CLK edge. The
+changes below were run on that short case or on whole modulator runs, and each
+only moved the stop or left it in place.
+
+============================================== ==================================================
+change                                         result
+============================================== ==================================================
+cshunt 1e-17, 1e-16, 1e-15 (whole run)         slow stops at 78.6, 189.9 and 189.9 us, typical at 156.7 us
+cshunt 1e-15 (clock generator)                 stops at 818 us
+abstol = 1e-10, reltol = 1e-3 (whole run)      fast completes, slow stops at 512.2 us, typical at 730.9 us
+KLU, pivrel = 0.1 (whole run, reltol = 1e-3)   typical stops at 248.5 and 199.7 us, slow at 418.4 and 336.4 us
+maxord = 1, trtol = 1 (slow, cshunt 1e-15)     stops at 246.6 us and 31.7 us
+itl4 = 100, bypass = 0, newtrunc (clock gen.)  the same stop at 76.17 us
+trapezoidal, reltol = 1e-4 (clock generator)   stops at 357.4 us and 1076 us
+MIM delay capacitors as NMOS gates             clock generator stops at 351.5 us, whole run at 156.7 us (slow) and 129.4 us (typical)
+============================================== ==================================================
+
+Some changes let the short case reach 1.2 ms (abstol = 1e-10, the comparator
+load or the switch loads removed, ideal capacitors in place of the MIM delay
+capacitors), but each was a single run, and the same abstol failed on the
+whole modulator. We conclude that the stop comes from the simulator and the
+compiled models, as the kit notes say of MOS runs on this kit, and not from a
+circuit event. The rows of the whole run stay open with a reason that starts
+with 'tool:'. The kit's models are not edited, and the bench keeps Gear
+integration at reltol = 1e-4. With zh_ota extracted, that bench stops at
+283.7 us at slow and at 31.7 us at fast.
+
+**Tolerances for CPU.** reltol = 1e-3 took 3.5 s a cycle at typical against
+5.9 s at 1e-4 (with other simulations running beside them), and 300 accepted
+points a cycle against 640. It stops as often, so no whole run at that setting
+reached its end at all three corners. In one cycle at reltol = 1e-3 about 110
+points fall in the 20 ns after each CLK edge and about 36 in each settled half,
+at the 40 ns step limit.
+
+**Offset bench with ideal phases.** The cds_offset bench drives the phases and
+DAC selects from bench sources with typical timing and 0.3 ns edges. A copy of
+its deck with zh_clockgen, a zh_comparator deciding on a 20 mV pattern, and
+zh_dac_logic in their place read -0.354 mV at slow and -0.557 mV at fast on
+mismatch sample 1, against +0.015 and -0.013 mV from the bench with sources.
+That is far over 10% of the figure, so the bench must take the real clock
+generator. One such run costs 160 s, about 3.5 hours of CPU for the 80 samples,
+which is open.
+
+**int1 overshoot after phi2.** In the int1_headroom bench at slow the high
+output rises about 0.11 V above its phi2 level some 20 ns after P1E closes,
+leaving 0.164 V of margin (schematic). The open-loop gap between P2 and P1E
+moves y1p only 18 mV, and the Ci1 gate's charge gives the same 18 mV, so
+neither is the cause. When P1E closes, charge sharing between the light OUTP
+node and Cs1 slams the input pair, the first stage drives XP up faster than the
+6 uA class-A output sink can pull OUTP down, and the rising XP pushes OUTP up
+through Cc. Doubling the sinks gave 0.208 V (a tenth of Rz gave 0.160 V), but
+about 40 uA for OTA1. A class-AB pull-down is the fix to build. In the same
+transient the floating Ci1 plate reaches 1.115 V at slow, above VDD.
+
+**int1_headroom operating point.** With zh_ota extracted the bench's operating
+point at slow fails. Turning noopiter off, gmin = 1e-10, gminsteps = 0 and
+nodesets on both CMC nodes did not mend it, so the row is open at slow.
+
+**CMFB law after extraction.** With the extracted zh_ota the CMFB charge-law
+residue moved from -1.1 mV to -10.0 mV at typical, past the 5 mV that the cmfb
+row allows. The CMC wiring capacitance shares the CMFB charge, and the ota
+benches still impose the schematic law. Open.
+
+**ota1 bench under mismatch.** In a 40-sample run at slow every sample failed
+its operating point, and the transient fallback left the 1 F common-mode hold
+uncharged, with CMC near 0 V and both outputs at VDD, so the bench gave no
+figures. The same happens at the ss, 1.32 V, 0 C crossing. Open.
 
 **Bitstream samples past the run.** A failed measure in the sampling loop of
 the modulator deck left its value undefined, and the decision then read as -1.

@@ -4,12 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {constant-gm bias with start-up, 0.5 uA unit} -240 -680 0 0 0.3 0.3 {}
-C {opin.sym} -240 -600 0 0 {name=p1 lab=IB1}
-C {opin.sym} -240 -580 0 0 {name=p2 lab=IB2}
-C {iopin.sym} -240 -540 0 1 {name=p3 lab=VDD}
-C {iopin.sym} -240 -520 0 1 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1
+T {constant-gm bias with start-up, 0.5 uA unit} -900 -700 0 0 0.4 0.4 {}
+N -900 -480 1700 -480 {lab=VDD}
+N -900 200 1700 200 {lab=VSS}
+C {opin.sym} 1340 -300 0 0 {name=p1 lab=IB1}
+C {opin.sym} 1700 -300 0 0 {name=p2 lab=IB2}
+C {iopin.sym} -900 -480 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -900 200 0 1 {name=p4 lab=VSS}
+T {core PMOS mirror, 2u/4u unit at 0.5 uA,
+L=4u for matching and output resistance} -60 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 1 {name=MP1
 l=4u
 w=2u
 ng=1
@@ -19,10 +23,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 20 -370 0 1 {name=l2 lab=NGATE}
-C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=PGATE}
-C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
+N -20 -480 -20 -430 {lab=VDD}
+N -20 -430 -20 -400 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP2
 l=4u
 w=2u
@@ -33,97 +35,25 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 220 -430 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 220 -370 0 1 {name=l6 lab=PGATE}
-C {lab_pin.sym} 180 -400 0 0 {name=l7 lab=PGATE}
-C {lab_pin.sym} 220 -400 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MO1A
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-}
-C {lab_pin.sym} 420 -430 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 420 -370 0 1 {name=l10 lab=IB1}
-C {lab_pin.sym} 380 -400 0 0 {name=l11 lab=PGATE}
-C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MO1B
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-}
-C {lab_pin.sym} 620 -430 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 620 -370 0 1 {name=l14 lab=IB1}
-C {lab_pin.sym} 580 -400 0 0 {name=l15 lab=PGATE}
-C {lab_pin.sym} 620 -400 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MO1C
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-}
-C {lab_pin.sym} 820 -430 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 820 -370 0 1 {name=l18 lab=IB1}
-C {lab_pin.sym} 780 -400 0 0 {name=l19 lab=PGATE}
-C {lab_pin.sym} 820 -400 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MO1D
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-}
-C {lab_pin.sym} 1020 -430 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 1020 -370 0 1 {name=l22 lab=IB1}
-C {lab_pin.sym} 980 -400 0 0 {name=l23 lab=PGATE}
-C {lab_pin.sym} 1020 -400 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MO2A
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-}
-C {lab_pin.sym} 1220 -430 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 1220 -370 0 1 {name=l26 lab=IB2}
-C {lab_pin.sym} 1180 -400 0 0 {name=l27 lab=PGATE}
-C {lab_pin.sym} 1220 -400 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MO2B
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-}
-C {lab_pin.sym} 1420 -430 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 1420 -370 0 1 {name=l30 lab=IB2}
-C {lab_pin.sym} 1380 -400 0 0 {name=l31 lab=PGATE}
-C {lab_pin.sym} 1420 -400 0 1 {name=l32 lab=VDD}
-T {2u/4u unit at 0.5 uA, L=4u for matching and output resistance} 0 -500 0 0 0.2 0.2 {}
-T {IB1 four units, IB2 two, in saturation above 0.15 V of VSD} 400 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1
+N 220 -480 220 -430 {lab=VDD}
+N 220 -430 220 -400 {lab=VDD}
+N 20 -400 160 -400 {lab=PGATE}
+N 160 -400 180 -400 {lab=PGATE}
+N 160 -400 160 -340 {lab=PGATE}
+N 160 -340 220 -340 {lab=PGATE}
+N 220 -370 220 -340 {lab=PGATE}
+N 220 -340 220 -310 {lab=PGATE}
+N 220 -310 220 -180 {lab=PGATE}
+C {lab_wire.sym} 300 -340 0 0 {name=l1 lab=PGATE}
+N 220 -340 560 -340 {lab=PGATE}
+N 560 -340 700 -340 {lab=PGATE}
+N 700 -340 780 -340 {lab=PGATE}
+N 780 -340 920 -340 {lab=PGATE}
+N 920 -340 1060 -340 {lab=PGATE}
+N 1060 -340 1200 -340 {lab=PGATE}
+N 1200 -340 1420 -340 {lab=PGATE}
+N 1420 -340 1560 -340 {lab=PGATE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 1 {name=MN1
 l=2u
 w=4u
 ng=1
@@ -133,10 +63,20 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 }
-C {lab_pin.sym} 20 -130 0 1 {name=l33 lab=NGATE}
-C {lab_pin.sym} 20 -70 0 1 {name=l34 lab=VSS}
-C {lab_pin.sym} -20 -100 0 0 {name=l35 lab=NGATE}
-C {lab_pin.sym} 20 -100 0 1 {name=l36 lab=VSS}
+N -20 -100 -20 -70 {lab=VSS}
+N -20 -70 -20 200 {lab=VSS}
+N -20 -370 -20 -160 {lab=NGATE}
+N -20 -160 -20 -130 {lab=NGATE}
+N -20 -160 40 -160 {lab=NGATE}
+N 40 -160 40 -100 {lab=NGATE}
+N 20 -100 40 -100 {lab=NGATE}
+N 40 -100 40 -40 {lab=NGATE}
+N 40 -40 180 -40 {lab=NGATE}
+N 180 -40 320 -40 {lab=NGATE}
+N 320 -40 460 -40 {lab=NGATE}
+N 460 -40 600 -40 {lab=NGATE}
+N 40 -40 40 130 {lab=NGATE}
+C {lab_wire.sym} -60 -160 0 0 {name=l2 lab=NGATE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN2A
 l=2u
 w=4u
@@ -147,11 +87,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 }
-C {lab_pin.sym} 220 -130 0 1 {name=l37 lab=PGATE}
-C {lab_pin.sym} 220 -70 0 1 {name=l38 lab=RTOP}
-C {lab_pin.sym} 180 -100 0 0 {name=l39 lab=NGATE}
-C {lab_pin.sym} 220 -100 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MN2B
+C {lab_pin.sym} 220 -100 0 1 {name=l3 lab=VSS}
+N 180 -100 180 -40 {lab=NGATE}
+N 220 -180 220 -130 {lab=PGATE}
+N 220 -70 220 0 {lab=RTOP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -100 0 0 {name=MN2B
 l=2u
 w=4u
 ng=1
@@ -161,11 +101,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 }
-C {lab_pin.sym} 420 -130 0 1 {name=l41 lab=PGATE}
-C {lab_pin.sym} 420 -70 0 1 {name=l42 lab=RTOP}
-C {lab_pin.sym} 380 -100 0 0 {name=l43 lab=NGATE}
-C {lab_pin.sym} 420 -100 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MN2C
+C {lab_pin.sym} 360 -100 0 1 {name=l4 lab=VSS}
+N 320 -100 320 -40 {lab=NGATE}
+N 360 -180 360 -130 {lab=PGATE}
+N 360 -70 360 0 {lab=RTOP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=MN2C
 l=2u
 w=4u
 ng=1
@@ -175,11 +115,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 }
-C {lab_pin.sym} 620 -130 0 1 {name=l45 lab=PGATE}
-C {lab_pin.sym} 620 -70 0 1 {name=l46 lab=RTOP}
-C {lab_pin.sym} 580 -100 0 0 {name=l47 lab=NGATE}
-C {lab_pin.sym} 620 -100 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MN2D
+C {lab_pin.sym} 500 -100 0 1 {name=l5 lab=VSS}
+N 460 -100 460 -40 {lab=NGATE}
+N 500 -180 500 -130 {lab=PGATE}
+N 500 -70 500 0 {lab=RTOP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MN2D
 l=2u
 w=4u
 ng=1
@@ -189,11 +129,19 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 }
-C {lab_pin.sym} 820 -130 0 1 {name=l49 lab=PGATE}
-C {lab_pin.sym} 820 -70 0 1 {name=l50 lab=RTOP}
-C {lab_pin.sym} 780 -100 0 0 {name=l51 lab=NGATE}
-C {lab_pin.sym} 820 -100 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=R1
+C {lab_pin.sym} 640 -100 0 1 {name=l6 lab=VSS}
+N 600 -100 600 -40 {lab=NGATE}
+N 640 -180 640 -130 {lab=PGATE}
+N 640 -70 640 0 {lab=RTOP}
+N 220 -180 360 -180 {lab=PGATE}
+N 360 -180 500 -180 {lab=PGATE}
+N 500 -180 640 -180 {lab=PGATE}
+N 220 0 360 0 {lab=RTOP}
+N 360 0 500 0 {lab=RTOP}
+N 500 0 640 0 {lab=RTOP}
+N 640 0 760 0 {lab=RTOP}
+C {lab_wire.sym} 700 0 0 0 {name=l7 lab=RTOP}
+C {sg13g2_pr/rppd.sym} 760 60 0 0 {name=R1
 w=0.5e-6
 l=220e-6
 model=rppd
@@ -201,11 +149,117 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1000 -130 0 1 {name=l53 lab=RTOP}
-C {lab_pin.sym} 1000 -70 0 1 {name=l54 lab=VSS}
-T {4u/2u in weak inversion, K=4 gives about 55 mV over R1} 0 -20 0 0 0.2 0.2 {}
-T {rppd 0.5u x 220u, about 113 kohm for 0.5 uA} 1000 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPU1
+N 760 0 760 30 {lab=RTOP}
+N 760 90 760 200 {lab=VSS}
+T {NMOS pair 4u/2u in weak inversion,
+K=4 gives about 55 mV over R1} 180 30 0 0 0.2 0.2 {}
+T {rppd 0.5u x 220u, about 113 kohm
+for 0.5 uA} 780 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -410 0 0 {name=C1
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X}
+N 700 -480 700 -440 {lab=VDD}
+N 700 -380 700 -340 {lab=PGATE}
+T {1 pF holds PGATE to VDD
+against supply noise} 560 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MO1A
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+N 820 -480 820 -430 {lab=VDD}
+N 820 -430 820 -400 {lab=VDD}
+N 780 -400 780 -340 {lab=PGATE}
+N 820 -370 820 -300 {lab=IB1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -400 0 0 {name=MO1B
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+N 960 -480 960 -430 {lab=VDD}
+N 960 -430 960 -400 {lab=VDD}
+N 920 -400 920 -340 {lab=PGATE}
+N 960 -370 960 -300 {lab=IB1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -400 0 0 {name=MO1C
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+N 1100 -480 1100 -430 {lab=VDD}
+N 1100 -430 1100 -400 {lab=VDD}
+N 1060 -400 1060 -340 {lab=PGATE}
+N 1100 -370 1100 -300 {lab=IB1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -400 0 0 {name=MO1D
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+N 1240 -480 1240 -430 {lab=VDD}
+N 1240 -430 1240 -400 {lab=VDD}
+N 1200 -400 1200 -340 {lab=PGATE}
+N 1240 -370 1240 -300 {lab=IB1}
+N 820 -300 960 -300 {lab=IB1}
+N 960 -300 1100 -300 {lab=IB1}
+N 1100 -300 1240 -300 {lab=IB1}
+N 1240 -300 1280 -300 {lab=IB1}
+N 1280 -300 1340 -300 {lab=IB1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -400 0 0 {name=MO2A
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+N 1460 -480 1460 -430 {lab=VDD}
+N 1460 -430 1460 -400 {lab=VDD}
+N 1420 -400 1420 -340 {lab=PGATE}
+N 1460 -370 1460 -300 {lab=IB2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -400 0 0 {name=MO2B
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+N 1600 -480 1600 -430 {lab=VDD}
+N 1600 -430 1600 -400 {lab=VDD}
+N 1560 -400 1560 -340 {lab=PGATE}
+N 1600 -370 1600 -300 {lab=IB2}
+N 1460 -300 1600 -300 {lab=IB2}
+N 1600 -300 1640 -300 {lab=IB2}
+N 1640 -300 1700 -300 {lab=IB2}
+T {IB1 four units, IB2 two, in saturation
+above 0.15 V of VSD} 900 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -400 0 0 {name=MPU1
 l=60u
 w=0.15u
 ng=1
@@ -215,11 +269,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
-C {lab_pin.sym} 20 170 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 20 230 0 1 {name=l56 lab=BLEED1}
-C {lab_pin.sym} -20 200 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} 20 200 0 1 {name=l58 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPU2
+C {lab_pin.sym} -780 -400 0 1 {name=l8 lab=VDD}
+N -780 -480 -780 -430 {lab=VDD}
+N -780 -370 -780 -330 {lab=BLEED1}
+C {lab_wire.sym} -780 -345 0 0 {name=l9 lab=BLEED1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -300 0 0 {name=MPU2
 l=60u
 w=0.15u
 ng=1
@@ -229,11 +283,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
-C {lab_pin.sym} 220 170 0 1 {name=l59 lab=BLEED1}
-C {lab_pin.sym} 220 230 0 1 {name=l60 lab=BLEED2}
-C {lab_pin.sym} 180 200 0 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 220 200 0 1 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPU3
+C {lab_pin.sym} -780 -300 0 1 {name=l10 lab=VDD}
+N -780 -270 -780 -230 {lab=BLEED2}
+C {lab_wire.sym} -780 -245 0 0 {name=l11 lab=BLEED2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -200 0 0 {name=MPU3
 l=60u
 w=0.15u
 ng=1
@@ -243,11 +296,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
-C {lab_pin.sym} 420 170 0 1 {name=l63 lab=BLEED2}
-C {lab_pin.sym} 420 230 0 1 {name=l64 lab=BLEED3}
-C {lab_pin.sym} 380 200 0 0 {name=l65 lab=VSS}
-C {lab_pin.sym} 420 200 0 1 {name=l66 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPU4
+C {lab_pin.sym} -780 -200 0 1 {name=l12 lab=VDD}
+N -780 -170 -780 -130 {lab=BLEED3}
+C {lab_wire.sym} -780 -145 0 0 {name=l13 lab=BLEED3}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -100 0 0 {name=MPU4
 l=60u
 w=0.15u
 ng=1
@@ -257,11 +309,25 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
-C {lab_pin.sym} 620 170 0 1 {name=l67 lab=BLEED3}
-C {lab_pin.sym} 620 230 0 1 {name=l68 lab=SENSE}
-C {lab_pin.sym} 580 200 0 0 {name=l69 lab=VSS}
-C {lab_pin.sym} 620 200 0 1 {name=l70 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNS
+C {lab_pin.sym} -780 -100 0 1 {name=l14 lab=VDD}
+N -820 -400 -840 -400 {lab=VSS}
+N -820 -300 -840 -300 {lab=VSS}
+N -820 -200 -840 -200 {lab=VSS}
+N -820 -100 -840 -100 {lab=VSS}
+N -840 -400 -840 -300 {lab=VSS}
+N -840 -300 -840 -200 {lab=VSS}
+N -840 -200 -840 -100 {lab=VSS}
+N -840 -100 -840 200 {lab=VSS}
+T {bleed, 240u of 0.15u PMOS
+in series, 12 to 37 nA} -700 -330 0 0 0.2 0.2 {}
+N -780 -70 -780 0 {lab=SENSE}
+N -780 0 -780 30 {lab=SENSE}
+N -780 0 -400 0 {lab=SENSE}
+N -400 0 -260 0 {lab=SENSE}
+N -260 0 -260 -250 {lab=SENSE}
+N -260 -250 -220 -250 {lab=SENSE}
+C {lab_wire.sym} -560 0 0 0 {name=l15 lab=SENSE}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 60 0 0 {name=MNS
 l=2u
 w=4u
 ng=1
@@ -271,11 +337,14 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 }
-C {lab_pin.sym} 820 170 0 1 {name=l71 lab=SENSE}
-C {lab_pin.sym} 820 230 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 780 200 0 0 {name=l73 lab=NGATE}
-C {lab_pin.sym} 820 200 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MSU
+N -780 60 -780 90 {lab=VSS}
+N -780 90 -780 200 {lab=VSS}
+N -820 60 -820 130 {lab=NGATE}
+N -820 130 -100 130 {lab=NGATE}
+N -100 130 40 130 {lab=NGATE}
+T {sensor, a copy of the core unit,
+sinks 0.5 uA against the bleed} -700 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=MSU
 l=1u
 w=0.3u
 ng=1
@@ -285,37 +354,27 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
-C {lab_pin.sym} 1020 170 0 1 {name=l75 lab=PGATE}
-C {lab_pin.sym} 1020 230 0 1 {name=l76 lab=NGATE}
-C {lab_pin.sym} 980 200 0 0 {name=l77 lab=SENSE}
-C {lab_pin.sym} 1020 200 0 1 {name=l78 lab=VSS}
-T {bleed, 240u of 0.15u PMOS in series, 12 to 37 nA} 0 280 0 0 0.2 0.2 {}
-T {copy of the core unit, sinks 0.5 uA against the bleed} 800 280 0 0 0.2 0.2 {}
-T {injector 0.3u/1u, PGATE into NGATE, only has to lift the core above the bleed} 1000 310 0 0 0.2 0.2 {}
-T {The sensor compares currents, not the NGATE voltage, because NGATE falls to 0.15 V when fast and hot.} 0 360 0 0 0.2 0.2 {}
-T {Once running, MSU sees about -0.2 V of VGS and leaks only picoamperes.} 0 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -400 0 0 {name=C1
-model=cap_cmim
-w=26e-6
-l=26e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1600 -430 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 1600 -370 0 1 {name=l80 lab=PGATE}
-T {1 pF holds PGATE to VDD against supply noise} 1600 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 -100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 -130 0 1 {name=l81 lab=PGATE}
-C {lab_pin.sym} 1600 -70 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1720 -100 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1720 -130 0 1 {name=l83 lab=NGATE}
-C {lab_pin.sym} 1720 -70 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1840 -100 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1840 -130 0 1 {name=l85 lab=SENSE}
-C {lab_pin.sym} 1840 -70 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1960 -100 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1960 -130 0 1 {name=l87 lab=IB1}
-C {lab_pin.sym} 1960 -70 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 -100 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2080 -130 0 1 {name=l89 lab=IB2}
-C {lab_pin.sym} 2080 -70 0 1 {name=l90 lab=VSS}
-T {wire loads, IB lines run to both op-amps} 1600 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 -250 0 1 {name=l16 lab=VSS}
+N -180 -280 -180 -310 {lab=PGATE}
+N -180 -310 220 -310 {lab=PGATE}
+N -180 -220 -180 -160 {lab=NGATE}
+N -180 -160 -20 -160 {lab=NGATE}
+T {injector 0.3u/1u, PGATE into NGATE,
+only has to lift the core above the bleed} -460 -350 0 0 0.2 0.2 {}
+T {The sensor compares currents, not the NGATE voltage, because NGATE falls to 0.15 V when fast and hot.
+Once running, MSU sees about -0.2 V of VGS and leaks only picoamperes.} -900 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 -280 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+N 560 -340 560 -310 {lab=PGATE}
+C {lab_pin.sym} 560 -250 0 1 {name=l17 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -100 160 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+N -100 190 -100 200 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -400 60 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+N -400 0 -400 30 {lab=SENSE}
+N -400 90 -400 200 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1280 -240 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+N 1280 -300 1280 -270 {lab=IB1}
+C {lab_pin.sym} 1280 -210 0 1 {name=l18 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1640 -240 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
+N 1640 -300 1640 -270 {lab=IB2}
+C {lab_pin.sym} 1640 -210 0 1 {name=l19 lab=VSS}
+T {wire loads are estimates, IB lines run to both op-amps} 1240 -160 0 0 0.2 0.2 {}

@@ -6,8 +6,9 @@ a one-bit DAC close a second-order loop. The first integrator samples its
 op-amp's offset in phi1, with the op-amp in unity feedback, and subtracts it in
 phi2, so offset and flicker noise are cancelled at the input (correlated double
 sampling). Every block is on transistors of the kit's sg13_lv devices, with
-cap_cmim capacitors and rppd resistors. All figures below come from the
-schematic, with estimated wire loads. No block is drawn yet.
+cap_cmim capacitors and rppd resistors. zh_ota is drawn (layout/zh_ota.tcl),
+and every bench that contains it simulates its extracted netlist. The other
+blocks are simulated from their schematics with estimated wire loads.
 
 ## Ports
 
@@ -48,7 +49,7 @@ end of the phi1 in which the synchronised reset ends.
 | zh_switch_s | 3u/6u transmission gate | worst on-resistance 1.50 / 13.5 / 0.57 kohm (switches) |
 | zh_switch_l | 8u/16u transmission gate, inside the OTA1 loop | 0.54 / 4.44 / 0.21 kohm (switches) |
 | zh_bias | beta-multiplier, 113 kohm rppd, start-up with current sensor | IB1 1.99 / 1.49 / 2.00 uA, 4.0 / 3.0 / 4.0 uA supply (bias_startup) |
-| zh_ota | folded cascode, PMOS common-source output, 3 pF Miller, SC CMFB | OTA1 gain 88.5 / 88.4 / 83.9 dB, PM 80.1 / 83.0 / 73.4 deg, 22.4 uA (ota1) |
+| zh_ota | folded cascode, PMOS common-source output, 3 pF Miller, SC CMFB; drawn, 124.7 x 155.2 um | OTA1 gain 88.6 / 89.3 / 81.1 dB, PM 76.5 / 75.8 / 75.3 deg extracted, bias from zh_bias (ota1, signoff sim on the extracted layout) |
 | zh_comparator | StrongARM latch, NOR SR latch | decides 1 mV in 0.86 / 1.88 / 0.65 ns (comparator) |
 | zh_clockgen | cross-coupled NAND with capacitor delays | non-overlap 3.8 / 6.9 / 2.5 ns, early lead 2.0 / 3.7 / 1.3 ns (clockgen) |
 | zh_dac_logic | reset synchroniser, FRC, DAC selects, BS buffer | no overlap, forced reset decisions (dac_logic) |
@@ -57,9 +58,10 @@ These figures come from the block benches of the sign-off run named in the
 README. The bias_startup figures at a corner are those at its own supply and
 temperature. Its start-up figure counts the injector current into the core.
 The sensor's bleed, which always flows (13 to 37 nA, 3 to 7% of the 0.5 uA
-reference), sets the sensor's threshold and is printed apart as bleed_na. The cds_offset bench was checked by hand once, outside sign-off,
-on sample 1 at slow with +1 mV and -3 mV applied at the input: it read +1.018
-and -2.994 mV.
+reference), sets the sensor's threshold and is printed apart as bleed_na.
+The cds_offset deck was also run once outside sign-off, on mismatch sample 1 at
+slow, with +1 mV and -3 mV of DC added at the input. It read +1.018 and
+-2.994 mV.
 
 ## Noise
 
