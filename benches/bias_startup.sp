@@ -25,7 +25,7 @@ alterparam tramp = $ramp
 reset
 save v(vdd) i(vib1) i(vib2) i(vramp) @n.xdut.xmsu.nsg13_lv_nmos[ids] @n.xdut.xmpu4.nsg13_lv_pmos[ids]
 let tstop = $ramp + 90e-6
-let tstep = $ramp / 200
+let tstep = $ramp / 1000
 unlet t90
 unlet tsettle
 tran $&tstep $&tstop

@@ -29,6 +29,11 @@ gate, the first injector leaked 3 nA at fast, 70 C (0.6% of the reference,
 against the 1% release limit). Its source now sits on the core's NMOS gate, so
 the running core reverse-biases it and the leak falls to about 20 pA.
 
+**Slow supply ramp stopped.** The 1 ms VDD ramp, added beside the 10 us one,
+stopped with 'timestep too small' at 461 us at slow, 0 C, 1.32 V when its step
+limit was 5 us (a two-hundredth of the ramp). With a 1 us limit every supply
+and temperature end of the three corners runs to its end.
+
 **Supply value lost in the control block.** `{vdd}` is not evaluated inside
 `.control`, so the 90% measure of the first bias_startup deck failed. The deck
 passes the supply in with `.csparam`.

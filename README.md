@@ -127,18 +127,19 @@ means that everything that failed is listed in signoff/pending.
 
 A 16-cycle run of the whole modulator at slow (20 us of start-up, 34 reset
 cycles and 19 more) took 7 min 35 s alone, about 7.8 s of CPU a cycle, against
-the plan's budget of about 2 s. Profiles with `rusage all` of whole runs of the
-schematic design (with other simulations beside them):
+the plan's budget of about 2 s. Profiles with `rusage all` of whole runs (with other simulations beside
+them, so the last column is loaded time):
 
 | setting | run | accepted / rejected points | Newton iterations | device load | CPU a cycle |
 |---|---|---|---|---|---|
-| Gear, reltol = 1e-4 | typical, to the end (1.17 ms) | 190,380 / 73,191 | 965,309 | 89% | 5.9 s |
-| Gear, reltol = 1e-3 | typical, stopped at 510 us | 39,256 / 12,725 | 247,162 | 89% | 3.5 s |
+| Gear, reltol = 1e-4, schematic zh_ota | typical, to the end (1.17 ms) | 190,380 / 73,191 | 965,309 | 89% | 5.9 s |
+| Gear, reltol = 1e-3, schematic zh_ota | typical, stopped at 510 us | 39,256 / 12,725 | 247,162 | 89% | 3.5 s |
+| Gear, reltol = 1e-4, zh_ota extracted | typical, to the end | 189,717 / 72,672 | 960,119 | 88% | 7.6 s |
 
 Device evaluation sets the cost, and most points fall in the 20 ns after each
 CLK edge. reltol = 1e-3 halves the points, but no whole run at that setting
 reached its end at all three corners, so the bench keeps Gear at reltol = 1e-4
-with `minutes = 60`, about 30 minutes a corner. Halving the cost is still open
+with `minutes = 60`, about 30 to 40 minutes a corner when loaded. Halving the cost is still open
 (signoff/pending, doc/failures.rst).
 
 ## Repository
