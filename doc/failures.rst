@@ -239,6 +239,23 @@ with 'tool:'. The kit's models are not edited, and the bench keeps Gear
 integration at reltol = 1e-4. With zh_ota extracted, that bench stops at
 283.7 us at slow and at 31.7 us at fast.
 
+**The stop is a NaN in the solution.** With `set ngdebug` in the control
+block, ngspice names the cause of each failed Newton step. The clock
+generator case at slow (reltol = 1e-3, VDD ramped from 0 V over 1 us so that
+the operating point needs no gmin stepping) stopped at 554.7 us, and every
+failed step there reported 'non-convergence, node clk is nan': the whole
+solution vector is NaN, which is why the named node is always the first one.
+The device load of ngspice's OSDI interface, which the kit's compiled PSP
+models use, reads its terminal voltages from the last Newton iterate, and
+after a failed step the transient loop cuts the step without putting back the
+accepted solution (we read both in a stored copy of the ngspice source, which
+may differ in detail from the ngspice-45 build here). Once one iterate holds
+NaN, every shorter step starts from NaN, so the step falls to 5e-20 s and the
+run stops. Built-in SPICE devices predict their voltages from their own state
+after a cut step and would recover. What makes the first iterate NaN inside
+the compiled model is not known. This is the evidence behind the 'tool:'
+reason of the whole-run rows.
+
 **Tolerances for CPU.** reltol = 1e-3 took 3.5 s a cycle at typical against
 5.9 s at 1e-4 (with other simulations running beside them), and 300 accepted
 points a cycle against 640. It stops as often, so no whole run at that setting
@@ -272,8 +289,15 @@ nodesets on both CMC nodes did not mend it, so the row is open at slow.
 
 **CMFB law after extraction.** With the extracted zh_ota the CMFB charge-law
 residue moved from -1.1 mV to -10.0 mV at typical, past the 5 mV that the cmfb
-row allows. The CMC wiring capacitance shares the CMFB charge, and the ota
-benches still impose the schematic law. Open.
+row allows. Removing every coupling capacitor on CMC from the extracted netlist
+left it at -10.6 mV, and keeping only the couplings of one net at a time showed
+that two nets carry it: SBN, the bottom plate of one CMFB switched capacitor,
+ran beside the P2B track (2.3 fF), so each P2B edge put charge on it while its
+switch to CMC was opening. The other half, SBP, had 0.17 fF to P2B, so the two
+halves no longer cancelled. The clock tracks now come first in the track order,
+next to VSS, and the CMFB nets last. The residue is -0.67, -1.04 and -0.25 mV
+at typical, slow and fast, and the OTA1 phase margins at typical moved by
+less than 0.2 degrees.
 
 **ota1 bench under mismatch.** In a 40-sample run at slow every sample failed
 its operating point, and the transient fallback left the 1 F common-mode hold

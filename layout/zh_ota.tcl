@@ -142,7 +142,7 @@ proc track_counts {devices} {
 set tracks {}
 
 # Tracks and spines follow this order, so that a quiet net lies between the two halves of each differential pair
-set net_order {VSS XP VDD XN VCP OUTP VCN OUTN IB FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN P1 P1B P2 P2B}
+set net_order {P2B P2 P1B P1 VSS XP VDD XN VCP OUTP VCN OUTN IB FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN}
 
 proc by_order {first second} {
     return [expr {[lsearch $::net_order $first] - [lsearch $::net_order $second]}]
