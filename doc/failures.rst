@@ -302,7 +302,12 @@ less than 0.2 degrees.
 **ota1 bench under mismatch.** In a 40-sample run at slow every sample failed
 its operating point, and the transient fallback left the 1 F common-mode hold
 uncharged, with CMC near 0 V and both outputs at VDD, so the bench gave no
-figures. The same happens at the ss, 1.32 V, 0 C crossing. Open.
+figures. The same happens at the ss, 1.32 V, 0 C crossing. On mismatch sample 1
+with `set ngdebug`, gmin stepping fails on NaN at the gate node of zh_bias, and
+nodesets for the bias and op-amp nodes taken from the nominal operating point
+did not change that. Without the 1 F filter of the CMFB hold the transient
+fallback still ended with CMC at -0.03 V, because the 1 F capacitor of the CM
+loop probe holds CMC at its starting value. Open.
 
 **Bitstream samples past the run.** A failed measure in the sampling loop of
 the modulator deck left its value undefined, and the decision then read as -1.
