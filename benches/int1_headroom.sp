@@ -5,20 +5,19 @@
 
 .param vsupply={vdd}
 .param period=3.90625u
-.param start=0.2u
+.param start=20u
 .csparam side={side}
+.csparam start={start}
 
-* At slow, 0 C the first plain Newton step of the operating point gives NaN in the
-* PSP devices; start with gmin stepping.
-.option noopiter
-
-vdd vdd 0 {vsupply}
+* The operating point is taken with the supply at 0 V, where it can't fail. The
+* bias then starts up on its own and the clocks begin once it has settled.
+vdd vdd 0 pwl(0 0 2u {vsupply})
 vss vss 0 0
 
 * CLK with 2 ns edges; RSTN is released before the first rising edge, so the
 * synchroniser lets go of the integrators at the second one
 vclk clk_src 0 pulse(0 {vsupply} {start} 2n 2n {period/2 - 2n} {period})
-vrstn rstn_src 0 pwl(0 0 {start/2} 0 {start/2 + 2n} {vsupply})
+vrstn rstn_src 0 pwl(0 0 {start - 0.1u} 0 {start - 0.1u + 2n} {vsupply})
 
 * One integrator pair with its own bias, clocks, comparator and DAC logic. After
 * reset, int1 samples a full-scale input and the comparator, pushed by its bench
@@ -57,11 +56,11 @@ xlogic clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
 + rst rstb bs vdd vss zh_dac_logic
 xload bs_load bs vdd vss sg13g2_inv_1
 
-* The SC CMFB leaves CMC without a DC path. Only in the operating point, each CMC
-* is held to its charge law V(CMC) = Vocm - VCM + V(IB), so the run starts with
-* the CMFB settled instead of after some 30 cycles. The holds are off in the run.
-bhold1 0 xint1.xota.cmc i = time > 0 ? 0 : 1u * (0.5 * (v(y1p) + v(y1n)) - v(vcm) + v(ib1) - v(xint1.xota.cmc))
-bhold2 0 xint2.xota.cmc i = time > 0 ? 0 : 1u * (0.5 * (v(y2p) + v(y2n)) - v(vcm) + v(ib2) - v(xint2.xota.cmc))
+* The SC CMFB leaves CMC without a DC path. Until the clocks start, each CMC is
+* held to its charge law V(CMC) = Vocm - VCM + V(IB), so the run starts with
+* the CMFB settled instead of after some 30 cycles.
+bhold1 0 xint1.xota.cmc i = time > {start} ? 0 : 1u * (0.5 * (v(y1p) + v(y1n)) - v(vcm) + v(ib1) - v(xint1.xota.cmc))
+bhold2 0 xint2.xota.cmc i = time > {start} ? 0 : 1u * (0.5 * (v(y2p) + v(y2n)) - v(vcm) + v(ib2) - v(xint2.xota.cmc))
 
 * integrator output wire loads, as in the modulator
 xwy1p y1p vss cparasitic c=50f
@@ -75,14 +74,10 @@ xwy2n y2n vss cparasitic c=30f
 xcase clk_src rstn_src y1p y1n y2p y2n vdd vss headroom_case
 + vin={0.4 * side} offset={side > 0 ? -0.25 : 0.15}
 
-* at slow, 0 C gmin stepping needs a start near the balanced point
-.nodeset v(y1p)=0.6 v(y1n)=0.6 v(y2p)=0.6 v(y2n)=0.6 v(xcase.xint1.cip)=0.6 v(xcase.xint1.cin)=0.6
-.nodeset v(xcase.xint1.vgp)=0.6 v(xcase.xint1.vgn)=0.6 v(xcase.xint2.vgp)=0.6 v(xcase.xint2.vgn)=0.6
-
 .control
 set num_threads=1
 let period = 3.90625e-6
-let t_release = 0.2e-6 + period
+let t_release = start + period
 let t_stop = t_release + 1.5 * period + 0.5e-6
 save v(vdd) v(y1p) v(y1n) v(y2p) v(y2n)
 tran 1n $&t_stop 0 10n
