@@ -49,6 +49,7 @@ set mos_options {nf 1 m 1 guard 1 topc 1 botc 0 set_y_to_guard 0.32 gate_to_poly
 proc nmos {w l} { return [device_cell sg13_lv_nmos [list w $w l $l {*}$::mos_options]] }
 proc pmos {w l} { return [device_cell sg13_lv_pmos [list w $w l $l {*}$::mos_options]] }
 proc rppd {w l} { return [device_cell rppd [list w $w l $l bar 0 guard 1]] }
+proc rhigh {w l} { return [device_cell rhigh [list w $w l $l bar 0 guard 1]] }
 
 # The generator stops at 30 um, which the Miller capacitors exceed, so its limits are raised
 proc cmim {w l} { return [device_cell cap_cmim [list w $w l $l wmax 50 lmax 50]] }
@@ -142,7 +143,7 @@ proc track_counts {devices} {
 set tracks {}
 
 # Tracks and spines follow this order, so that a quiet net lies between the two halves of each differential pair
-set net_order {VSS XP VDD XN VCP OUTP VCN OUTN IB FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN P1 P1B P2 P2B}
+set net_order {VSS XP VDD XN VCP OUTP VCN OUTN IB FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN P1 P1B P2 P2B GLP3 GLP2 GLP1 GLP GLN GLN1 GLN2 GLN3}
 
 proc by_order {first second} {
     return [expr {[lsearch $::net_order $first] - [lsearch $::net_order $second]}]
@@ -251,12 +252,12 @@ set n_tail [nmos 3.6 2]
 set n_switch [nmos 0.5 0.13]
 place_row n $gap_mos [list \
     [mos_entry DML1 $n_mirror VSS VSS VSS] \
-    [mos_entry XMLOADP $n_load OUTP IB VSS] \
+    [mos_entry XMLOADP $n_load OUTP GLP VSS] \
     [mos_entry XMSINKP $n_mirror SP IB VSS] \
     [mos_entry XMTAIL $n_tail TAIL IB VSS] \
     [mos_entry XMBIAS $n_mirror IB IB VSS] \
     [mos_entry XMSINKN $n_mirror SN IB VSS] \
-    [mos_entry XMLOADN $n_load OUTN IB VSS] \
+    [mos_entry XMLOADN $n_load OUTN GLN VSS] \
     [mos_entry DML2 $n_mirror VSS VSS VSS] \
     [mos_entry XMSAP $n_switch OUTP P2 SAP] \
     [mos_entry XMRAP $n_switch VCM P1 SAP] \
@@ -322,11 +323,22 @@ place_row n $gap_cap [list \
     [list XCNN [cmim 12.9 12.9] {C1 OUTN C2 CMC}] \
     [list XCGND [cmim 25.8 25.8] {C1 CMC C2 VSS}] \
     [list XCSP [cmim 8.2 8.2] {C1 SAP C2 SBP}] \
-    [list XCSN [cmim 8.2 8.2] {C1 SAN C2 SBN}]]
+    [list XCSN [cmim 8.2 8.2] {C1 SAN C2 SBN}] \
+    [list XCABP [cmim 25.8 25.8] {C1 XP C2 GLP}] \
+    [list XCABN [cmim 25.8 25.8] {C1 XN C2 GLN}]]
 
-# Miller capacitors and nulling resistors, the latter near the spines to keep XP and XN short
+# Sink gate holds, Miller capacitors and nulling resistors, the latter near the spines to keep XP and XN short
 set r_null [rppd 0.5 34]
+set r_hold [rhigh 0.5 40]
 place_row n $gap_cap [list \
+    [list XRABP4 $r_hold {R1 GLP3 R2 IB B VSS}] \
+    [list XRABP3 $r_hold {R1 GLP2 R2 GLP3 B VSS}] \
+    [list XRABP2 $r_hold {R1 GLP1 R2 GLP2 B VSS}] \
+    [list XRABP1 $r_hold {R1 GLP R2 GLP1 B VSS}] \
+    [list XRABN1 $r_hold {R1 GLN R2 GLN1 B VSS}] \
+    [list XRABN2 $r_hold {R1 GLN1 R2 GLN2 B VSS}] \
+    [list XRABN3 $r_hold {R1 GLN2 R2 GLN3 B VSS}] \
+    [list XRABN4 $r_hold {R1 GLN3 R2 IB B VSS}] \
     [list XCCP [cmim 44.7 44.7] {C1 ZP C2 OUTP}] \
     [list XCCN [cmim 44.7 44.7] {C1 ZN C2 OUTN}] \
     [list XRZP $r_null {R1 XP R2 ZP B VSS}] \
