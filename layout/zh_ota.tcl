@@ -143,7 +143,7 @@ proc track_counts {devices} {
 set tracks {}
 
 # Tracks and spines follow this order, so that a quiet net lies between the two halves of each differential pair
-set net_order {VSS XP VDD XN VCP OUTP VCN OUTN IB FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN P1 P1B P2 P2B GLP3 GLP2 GLP1 GLP GLN GLN1 GLN2 GLN3}
+set net_order {GLP VSS XP VDD XN VCP OUTP VCN OUTN GLN IB GLN1 GLN2 GLN3 GLP3 GLP2 GLP1 FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN P1 P1B P2 P2B}
 
 proc by_order {first second} {
     return [expr {[lsearch $::net_order $first] - [lsearch $::net_order $second]}]
