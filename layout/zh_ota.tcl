@@ -323,14 +323,21 @@ place_row n $gap_cap [list \
     [list XCNN [cmim 12.9 12.9] {C1 OUTN C2 CMC}] \
     [list XCGND [cmim 25.8 25.8] {C1 CMC C2 VSS}] \
     [list XCSP [cmim 8.2 8.2] {C1 SAP C2 SBP}] \
-    [list XCSN [cmim 8.2 8.2] {C1 SAN C2 SBN}] \
-    [list XCABP [cmim 25.8 25.8] {C1 XP C2 GLP}] \
-    [list XCABN [cmim 25.8 25.8] {C1 XN C2 GLN}]]
+    [list XCSN [cmim 8.2 8.2] {C1 SAN C2 SBN}]]
 
-# Sink gate holds, Miller capacitors and nulling resistors, the latter near the spines to keep XP and XN short
+# Miller capacitors and nulling resistors, the latter near the spines to keep XP and XN short
 set r_null [rppd 0.5 34]
+place_row n $gap_cap [list \
+    [list XCCP [cmim 44.7 44.7] {C1 ZP C2 OUTP}] \
+    [list XCCN [cmim 44.7 44.7] {C1 ZN C2 OUTN}] \
+    [list XRZP $r_null {R1 XP R2 ZP B VSS}] \
+    [list XRZN $r_null {R1 XN R2 ZN B VSS}]]
+
+# Sink gate couplings and holds in a row of their own on top, so that the rows below keep their
+# width and the CMFB tracks stay short
 set r_hold [rhigh 0.5 40]
 place_row n $gap_cap [list \
+    [list XCABP [cmim 25.8 25.8] {C1 XP C2 GLP}] \
     [list XRABP4 $r_hold {R1 GLP3 R2 IB B VSS}] \
     [list XRABP3 $r_hold {R1 GLP2 R2 GLP3 B VSS}] \
     [list XRABP2 $r_hold {R1 GLP1 R2 GLP2 B VSS}] \
@@ -339,10 +346,7 @@ place_row n $gap_cap [list \
     [list XRABN2 $r_hold {R1 GLN1 R2 GLN2 B VSS}] \
     [list XRABN3 $r_hold {R1 GLN2 R2 GLN3 B VSS}] \
     [list XRABN4 $r_hold {R1 GLN3 R2 IB B VSS}] \
-    [list XCCP [cmim 44.7 44.7] {C1 ZP C2 OUTP}] \
-    [list XCCN [cmim 44.7 44.7] {C1 ZN C2 OUTN}] \
-    [list XRZP $r_null {R1 XP R2 ZP B VSS}] \
-    [list XRZN $r_null {R1 XN R2 ZN B VSS}]]
+    [list XCABN [cmim 25.8 25.8] {C1 XN C2 GLN}]]
 
 load zh_ota
 array set spine [wire_rows]
