@@ -143,7 +143,7 @@ proc track_counts {devices} {
 set tracks {}
 
 # Tracks and spines follow this order, so that a quiet net lies between the two halves of each differential pair
-set net_order {GLP VSS XP VDD XN VCP OUTP VCN OUTN GLN IB GLN1 GLN2 GLN3 GLP3 GLP2 GLP1 FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN P1 P1B P2 P2B}
+set net_order {GLP VSS XP VDD XN VCP OUTP VCN OUTN GLN IB FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN P1 P1B P2 P2B}
 
 proc by_order {first second} {
     return [expr {[lsearch $::net_order $first] - [lsearch $::net_order $second]}]
@@ -335,17 +335,11 @@ place_row n $gap_cap [list \
 
 # Sink gate couplings and holds in a row of their own on top, so that the rows below keep their
 # width and the CMFB tracks stay short
-set r_hold [rhigh 0.5 40]
+set r_hold [rhigh 0.5 17]
 place_row n $gap_cap [list \
     [list XCABP [cmim 25.8 25.8] {C1 XP C2 GLP}] \
-    [list XRABP4 $r_hold {R1 GLP3 R2 IB B VSS}] \
-    [list XRABP3 $r_hold {R1 GLP2 R2 GLP3 B VSS}] \
-    [list XRABP2 $r_hold {R1 GLP1 R2 GLP2 B VSS}] \
-    [list XRABP1 $r_hold {R1 GLP R2 GLP1 B VSS}] \
-    [list XRABN1 $r_hold {R1 GLN R2 GLN1 B VSS}] \
-    [list XRABN2 $r_hold {R1 GLN1 R2 GLN2 B VSS}] \
-    [list XRABN3 $r_hold {R1 GLN2 R2 GLN3 B VSS}] \
-    [list XRABN4 $r_hold {R1 GLN3 R2 IB B VSS}] \
+    [list XRABP $r_hold {R1 GLP R2 IB B VSS}] \
+    [list XRABN $r_hold {R1 GLN R2 IB B VSS}] \
     [list XCABN [cmim 25.8 25.8] {C1 XN C2 GLN}]]
 
 load zh_ota

@@ -355,39 +355,15 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -560 40 0 1 {name=l22b lab=XP}
-C {sg13g2_pr/rhigh.sym} -600 160 0 1 {name=RABP1
+C {sg13g2_pr/rhigh.sym} -600 160 0 1 {name=RABP
 w=0.5e-6
-l=40e-6
+l=17e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rhigh.sym} -600 220 0 1 {name=RABP2
-w=0.5e-6
-l=40e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} -600 280 0 1 {name=RABP3
-w=0.5e-6
-l=40e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} -600 340 0 1 {name=RABP4
-w=0.5e-6
-l=40e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} -600 370 0 1 {name=l22c lab=IB}
+C {lab_pin.sym} -600 190 0 1 {name=l22c lab=IB}
 C {sg13g2_pr/rppd.sym} -520 -200 0 0 {name=RZP
 w=0.5e-6
 l=34e-6
@@ -454,39 +430,15 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 600 40 0 0 {name=l25b lab=XN}
-C {sg13g2_pr/rhigh.sym} 640 160 0 0 {name=RABN1
+C {sg13g2_pr/rhigh.sym} 640 160 0 0 {name=RABN
 w=0.5e-6
-l=40e-6
+l=17e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rhigh.sym} 640 220 0 0 {name=RABN2
-w=0.5e-6
-l=40e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} 640 280 0 0 {name=RABN3
-w=0.5e-6
-l=40e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} 640 340 0 0 {name=RABN4
-w=0.5e-6
-l=40e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 640 370 0 0 {name=l25c lab=IB}
+C {lab_pin.sym} 640 190 0 0 {name=l25c lab=IB}
 C {sg13g2_pr/rppd.sym} 540 -200 0 1 {name=RZN
 w=0.5e-6
 l=34e-6
@@ -769,8 +721,9 @@ MPCASP, MPCASN 2 uA cascodes, L=1u for gain
 MSINKP, MSINKN 2 uA, copies of the diode} -1400 580 0 0 0.2 0.2 {}
 T {MOUTP, MOUTN 6 uA, gm about 85 uS, narrow enough that VDD - X holds both PMOS above the fold
 MLOADP, MLOADN 6 uA at 0.6 V, 4.6u because the short-channel gds adds 30% at that drain voltage
-CABP, CABN 1 pF, ten times the sink gate, so the sink follows X above 300 kHz (class AB)
-RABP1-4, RABN1-4 four 120 kohm rhigh bars hold the sink gate at IB for DC; 0.5 us with CAB
+CABP, CABN 1 pF, ten times the sink gate, so the sink follows fast steps of X (class AB)
+RABP, RABN 50 kohm rhigh, 55 ns with CAB, so the sink is back at its bias before the sample;
+150 kohm already costs 60 ppm of settling at slow
 RZP, RZN 18 kohm, about 2/gm of the driver, so the zero sits in the left half plane
 CCP, CCN 3 pF, set by the noise budget} -1400 740 0 0 0.2 0.2 {}
 T {CNP, CNN 0.25 pF sense the output common mode
