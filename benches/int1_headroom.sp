@@ -9,8 +9,9 @@
 .csparam side={side}
 .csparam start={start}
 
-* The operating point is taken with the supply at 0 V, where it can't fail. The
-* bias then starts up on its own and the clocks begin once it has settled.
+* The operating point is taken with the supply at 0 V, because with the supply up
+* Newton found none at slow. The bias then starts up on its own and the clocks
+* begin once it has settled.
 vdd vdd 0 pwl(0 0 2u {vsupply})
 vss vss 0 0
 
