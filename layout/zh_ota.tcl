@@ -49,6 +49,7 @@ set mos_options {nf 1 m 1 guard 1 topc 1 botc 0 set_y_to_guard 0.32 gate_to_poly
 proc nmos {w l} { return [device_cell sg13_lv_nmos [list w $w l $l {*}$::mos_options]] }
 proc pmos {w l} { return [device_cell sg13_lv_pmos [list w $w l $l {*}$::mos_options]] }
 proc rppd {w l} { return [device_cell rppd [list w $w l $l bar 0 guard 1]] }
+proc rhigh {w l} { return [device_cell rhigh [list w $w l $l bar 0 guard 1]] }
 
 # The generator stops at 30 um, which the Miller capacitors exceed, so its limits are raised
 proc cmim {w l} { return [device_cell cap_cmim [list w $w l $l wmax 50 lmax 50]] }
@@ -142,7 +143,7 @@ proc track_counts {devices} {
 set tracks {}
 
 # Tracks and spines follow this order, so that a quiet net lies between the two halves of each differential pair
-set net_order {P2B P2 P1B P1 VSS XP VDD XN VCP OUTP VCN OUTN IB FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN}
+set net_order {P2B P2 P1B P1 VSS GLP XP VDD XN VCP OUTP VCN OUTN GLN IB FP TAIL FN VCM ZP CMC ZN VBP INP SP INN SN SAP SBP SAN SBN}
 
 proc by_order {first second} {
     return [expr {[lsearch $::net_order $first] - [lsearch $::net_order $second]}]
@@ -251,12 +252,12 @@ set n_tail [nmos 3.6 2]
 set n_switch [nmos 0.5 0.13]
 place_row n $gap_mos [list \
     [mos_entry DML1 $n_mirror VSS VSS VSS] \
-    [mos_entry XMLOADP $n_load OUTP IB VSS] \
+    [mos_entry XMLOADP $n_load OUTP GLP VSS] \
     [mos_entry XMSINKP $n_mirror SP IB VSS] \
     [mos_entry XMTAIL $n_tail TAIL IB VSS] \
     [mos_entry XMBIAS $n_mirror IB IB VSS] \
     [mos_entry XMSINKN $n_mirror SN IB VSS] \
-    [mos_entry XMLOADN $n_load OUTN IB VSS] \
+    [mos_entry XMLOADN $n_load OUTN GLN VSS] \
     [mos_entry DML2 $n_mirror VSS VSS VSS] \
     [mos_entry XMSAP $n_switch OUTP P2 SAP] \
     [mos_entry XMRAP $n_switch VCM P1 SAP] \
@@ -331,6 +332,15 @@ place_row n $gap_cap [list \
     [list XCCN [cmim 44.7 44.7] {C1 ZN C2 OUTN}] \
     [list XRZP $r_null {R1 XP R2 ZP B VSS}] \
     [list XRZN $r_null {R1 XN R2 ZN B VSS}]]
+
+# Sink gate couplings and holds in a row of their own on top, so that the rows below keep their
+# width and the CMFB tracks stay short
+set r_hold [rhigh 0.5 17]
+place_row n $gap_cap [list \
+    [list XCABP [cmim 25.8 25.8] {C1 XP C2 GLP}] \
+    [list XRABP $r_hold {R1 GLP R2 IB B VSS}] \
+    [list XRABN $r_hold {R1 GLN R2 IB B VSS}] \
+    [list XCABN [cmim 25.8 25.8] {C1 XN C2 GLN}]]
 
 load zh_ota
 array set spine [wire_rows]
