@@ -280,12 +280,41 @@ neither is the cause. When P1E closes, charge sharing between the light OUTP
 node and Cs1 slams the input pair, the first stage drives XP up faster than the
 6 uA class-A output sink can pull OUTP down, and the rising XP pushes OUTP up
 through Cc. Doubling the sinks gave 0.208 V (a tenth of Rz gave 0.160 V), but
-about 40 uA for OTA1. A class-AB pull-down is the fix to build. In the same
-transient the floating Ci1 plate reaches 1.115 V at slow, above VDD.
+about 40 uA for OTA1. In the same transient the floating Ci1 plate reaches
+1.115 V at slow, above VDD. The fix is a class-AB pull-down: each output
+sink's gate is coupled to the first-stage output by a 1 pF MIM and held at IB
+by a 50 kohm rhigh bar (55 ns). With zh_ota extracted the margin at slow is
+0.205 V (0.209 V in the run before the track order was final), at unchanged
+supply current. About 70 mV of overshoot remains, because the 10 kohm source
+drives the Cs1 step charge into the output until the sink carries 20 to 40 uA.
 
-**int1_headroom operating point.** With zh_ota extracted the bench's operating
-point at slow fails. Turning noopiter off, gmin = 1e-10, gminsteps = 0 and
-nodesets on both CMC nodes did not mend it, so the row is open at slow.
+**Class-AB hold too slow for the sampling bench.** The first hold was four
+120 kohm rhigh bars, 0.5 us with the coupling capacitor. It raised the slow
+margin from 0.161 V to 0.225 V (schematic), but sampling_settling read 247 to
+282 ppm against 61 (extracted). Charge leaks through the hold while XP slews,
+so the sink gate is still off its bias at the sample, and the first stage's
+finite gain refers that current error to the input. With ideal holds at slow
+the error was 18 ppm without class AB, 23 ppm at 100 kohm, 60.5 ppm at
+150 kohm and 399 ppm at 475 kohm. One 50 kohm bar gives 16.6 ppm at slow
+(extracted) and costs little headroom (0.214 V at 30 kohm, 0.223 V at
+100 kohm). Note that rhigh is about 1.33 times its nominal value at slow.
+
+**rhigh extracted as rppd.** Magic writes no nSD (7/0) over rhigh, so
+KLayout's LVS took the hold bars for rppd. layout/extblock.py adds nSD over the
+rhigh bodies.
+
+**Sink-gate tracks.** The first drawing put 68 fF between GLP and GLN and
+17 fF from GLP to P2, and the OUTP side lost about 30 mV of margin at slow.
+GLP now lies between VSS and XP and GLN beside OUTN and IB. Placing the new
+devices in the existing rows widened the cell by about 40 um and lengthened the
+CMFB tracks (cmfb_offset 21.0 mV at slow), so the coupling capacitors and holds
+have a row of their own on top.
+
+**int1_headroom operating point.** With the supply up, Newton failed at slow
+even on the schematic, and every circuit change moved which side failed. The
+deck now takes its operating point at 0 V supply, ramps VDD over 2 us and
+holds each CMC to its charge law until the clocks start at 20 us. A run costs
+about 50 s instead of 20 s.
 
 **CMFB law after extraction.** With the extracted zh_ota the CMFB charge-law
 residue moved from -1.1 mV to -10.0 mV at typical, past the 5 mV that the cmfb
@@ -298,6 +327,8 @@ halves no longer cancelled. The clock tracks now come first in the track order,
 next to VSS, and the CMFB nets last. The residue is -0.67, -1.04 and -0.25 mV
 at typical, slow and fast, and the OTA1 phase margins at typical moved by
 less than 0.2 degrees.
+The class-AB sinks added two nets, and with the clocks still first in the
+order and the sink gates beside VSS the residue is -0.66, -1.03 and -0.11 mV.
 
 **ota1 bench under mismatch.** In a 40-sample run at slow every sample failed
 its operating point, and the transient fallback left the 1 F common-mode hold
