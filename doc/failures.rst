@@ -329,6 +329,10 @@ at typical, slow and fast, and the OTA1 phase margins at typical moved by
 less than 0.2 degrees.
 The class-AB sinks added two nets, and with the clocks still first in the
 order and the sink gates beside VSS the residue is -0.66, -1.03 and -0.11 mV.
+The cmfb deck's operating point at slow had fallen back to a transient one
+(with either drawing). Like int1_headroom, it now takes the operating point at
+0 V supply, ramps the supplies and holds CMC to the law until the clocks start,
+and reads -0.67, -0.96 and -0.16 mV with no fallback.
 
 **ota1 bench under mismatch.** In a 40-sample run at slow every sample failed
 its operating point, and the transient fallback left the 1 F common-mode hold
