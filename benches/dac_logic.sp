@@ -51,7 +51,7 @@ bov2 ov2 0 v = min(v(s2p), v(s2n)) > v(vdd) / 2 ? 1 : 0
 
 .control
 set num_threads=1
-save v(vdd) v(s1p) v(s1n) v(s2p) v(s2n) v(bs) v(ov1) v(ov2)
+save v(vdd) v(s1p) v(s1n) v(s2p) v(s2n) v(bs) v(ov1) v(ov2) v(rst)
 tran 0.1n 38.279u 0 10n
 let half = v(vdd)[0] / 2
 meas tran ov1int integ v(ov1) from = 0 to = 38.279u
@@ -98,7 +98,15 @@ while k lt 9
   end
   let k = k + 1
 end
+* the synchronised reset falls once and stays low
+meas tran rst_fall when v(rst) = half fall = 1
+let rst_from = rst_fall + 10n
+meas tran rst_after max v(rst) from = $&rst_from to = 38.279u
+let rst_fall_us = rst_fall * 1e6
+let rst_after_v = rst_after
 echo "overlap_ns = $&overlap_ns"
+echo "rst_fall_us = $&rst_fall_us"
+echo "rst_after_v = $&rst_after_v"
 echo "overlap2_ns = $&overlap2_ns"
 echo "forced_ok = $&forced_ok"
 echo "pattern_errors = $&pattern_errors"

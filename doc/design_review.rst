@@ -127,7 +127,97 @@ the pending entry that stands for it.
        At slow with y1 = +-0.4 V the margin to the rail is 0.164 V against
        0.15 V, and a worse trajectory would cross it.
      - high
-     - None built yet. Doubling the sink gives 0.208 V but about 40 uA for OTA1.
-       A class-AB pull-down is planned.
-     - int1_headroom bench (row int1_headroom); pending entry
-       zap_hush:spec:int1_headroom
+     - Class-AB pull-down: each output sink's gate is coupled to the first-stage
+       output by 1 pF and held at IB by a 50 kohm rhigh bar (55 ns), at
+       unchanged supply current. The margin at slow is 0.205 V with zh_ota
+       extracted.
+     - int1_headroom bench (row int1_headroom), sampling bench (row
+       sampling_settling), signoff/zh_ota.toml
+   * - 13
+     - With the routing of the drawn zh_ota, the P2B track ran beside SBN, the
+       bottom plate of one CMFB switched capacitor (2.3 fF against 0.17 fF on
+       SBP), and the CMFB charge-law residue grew from -1.1 mV to -10 mV.
+     - medium
+     - The clock tracks come first in the track order, next to VSS, and the CMFB
+       nets last: -0.67 mV at typical.
+     - cmfb bench (row cmfb_law)
+
+
+zh_dac_logic with flip-flops of our own
+---------------------------------------
+
+To halve the cost of the whole-modulator transient, zh_dac_logic was redrawn
+with three static flip-flops of our own in place of the kit's sg13g2_dfrbp_1
+(93 MOS instead of 166, of which 29 are drawn and 64 sit in kit gates). A
+reviewer who saw only the specification and the new plan reviewed it once.
+The findings and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Response
+     - Covered by
+   * - R1
+     - The no-overlap of S1P and S1N assumes that DP and DN are exclusive; near a
+       tie both pass mid-rail while the comparator regenerates.
+     - must fix
+     - DP and DN come from the comparator's NOR latch, whose bench checks that
+       they are never both high, and the whole run measures the DAC overlap. A
+       1 uV decision at slow has not been run.
+     - comparator bench (row comparator_both_high), modulator bench (row
+       dac_overlap, open at slow and fast with the whole-run stop)
+   * - R2
+     - The release of RST races the phase edges; the forced count needs P1 to be
+       the CLK-high phase. The release should be swept over a CLK period.
+     - must fix
+     - The dac_logic bench runs one release point with real phase timing at
+       each corner and checks the forced decisions; a sweep of the release
+       point has not been run.
+     - dac_logic bench (rows dac_forced_decision, dac_reset_hold); open
+   * - R3
+     - Local clocks ckn and ckp overlap for one inverter delay, which can race
+       the first synchroniser stage into the second at fast, 1.32 V.
+     - should fix
+     - Not changed. RST falls once at the same instant (13.67 us) at every
+       corner in the dac_logic bench, which now also checks that it stays low.
+     - dac_logic bench (row dac_reset_hold)
+   * - R4
+     - A closed slave clears only through its weak keeper, so a short RSTN pulse
+       may clear one flip-flop and not another.
+     - should fix
+     - Not changed. RSTN is held low for 34 cycles in the modulator; a minimum
+       pulse width is not specified or tested.
+     - open
+   * - R5
+     - FORCED is taken from a keeper-held storage node that drives two OAI21
+       inputs.
+     - should fix
+     - Not changed; the selects meet their rows at every corner.
+     - dac_logic bench
+   * - R6
+     - Keeper contention during reset draws current.
+     - note
+     - The modulator's supply figure includes it (47.9 uW at typical).
+     - modulator bench (row supply_power)
+   * - R7
+     - Write-ability against the keepers at slow with mismatch.
+     - note
+     - The first keepers (0.15u/0.5u) lost at slow and were lengthened to 2 um
+       (doc/failures.rst). No mismatch run.
+     - dac_logic bench at slow
+   * - R8
+     - RSTN must stay low through the supply ramp and early cycles.
+     - should fix
+     - The modulator bench holds RSTN low from power-up for 34 cycles.
+     - modulator bench
+   * - R9
+     - Real switch loads, the crossings and mismatch should be run.
+     - should fix
+     - The dac_logic bench loads every select and RST with switch gates
+       (zh_switch_s). The crossings of the new cell are in doc/crossings.rst
+       where they were run; no mismatch run.
+     - dac_logic bench, make crossings
