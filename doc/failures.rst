@@ -263,6 +263,29 @@ reached its end at all three corners. In one cycle at reltol = 1e-3 about 110
 points fall in the 20 ns after each CLK edge and about 36 in each settled half,
 at the 40 ns step limit.
 
+**Keepers of the new flip-flops too strong at slow.** The first flip-flops of
+our own in zh_dac_logic held their latches with 0.15u/0.5u keepers. At slow,
+1.08 V, 0 C the PMOS pass gate pulled the second synchroniser stage's master
+only to 0.43 V against the keeper's NMOS, RST never fell, the dac_logic bench
+counted 15 pattern errors and the fights drew 11 uA. Keepers of 0.15u/2u let the
+0.3u pass gates write at every corner.
+
+**Looser charge tolerances stop inside 16 cycles.** ngspice judges the
+truncation error of a charge against reltol times the larger of the charge and
+chgtol, so the default 1e-14 C lets femtofarad logic nodes force fine steps.
+chgtol = 1e-13 removed 42% of the accepted points and about 35% of the
+iterations of the 16-cycle run, and kept y1 and y2 within 0.005 mV of the
+default run up to the first near-tie (0.056 mV over all 16 decisions, same
+bits). chgtol = 1e-12, 3e-13 and 2e-13, and trtol = 20 on top of 1e-13, each
+stopped a 16-cycle run with 'timestep too small' at one corner or more, so the
+bench keeps reltol = 1e-4 with chgtol = 1e-13.
+
+**CPU time moves with the load of the machine.** The same 16-cycle slow deck,
+with identical iteration counts, took 249 s, 290 s and 355 s of CPU at
+different times of one afternoon, and one PSP evaluation cost 4.3 to 6.3 us.
+Settings are compared by iterations and device evaluations, or by running both
+decks side by side.
+
 **Offset bench with ideal phases.** The cds_offset bench drives the phases and
 DAC selects from bench sources with typical timing and 0.3 ns edges. A copy of
 its deck with zh_clockgen, a zh_comparator deciding on a 20 mV pattern, and
