@@ -3,20 +3,14 @@
 .include $ROOT/spice/zh_int1.spice
 .include $ROOT/spice/zh_int2.spice
 
-* The DAC runs the fixed pattern +1 -1 -1 +1, which sums to zero over four
-* cycles and keeps y1 and y2 small, so over four cycles y1 moves by 4 a1
-* times the input-referred offset. Phases and selects come from bench sources
-* with the clock generator's typical timing (3.8 ns non-overlap, 2 ns early
-* lead) and 0.3 ns edges; this run is repeated for every mismatch sample.
-
 .param vsupply={vdd}
 .param period=3.90625u
-.param half={period/2}
-.param start=12u
-.param edge=0.3n
-.param width={half - 3.8n - edge}
+.param start=20u
+.csparam vsupply={vdd}
 
-vdd vdd 0 pwl(0 0 5u {vsupply})
+* The operating point at full supply fails at slow, 0 C, so VDD ramps up from
+* 0 V. CLK stays low until the bias has settled (about 15 us at slow).
+vdd vdd 0 pwl(0 0 1u {vsupply})
 vss vss 0 0
 vrp refp_src 0 0.8
 vrn refn_src 0 0.4
@@ -30,92 +24,104 @@ vin in_src 0 0.6
 rinp in_src inp 10k
 rinn in_src inn 10k
 
-* phases; cycle k starts at start + k period, where CLK would rise
-vp1 p1_s 0 pulse(0 {vsupply} {start + 6.3n} {edge} {edge} {width} {period})
-vp1b p1b_s 0 pulse({vsupply} 0 {start + 6.3n} {edge} {edge} {width} {period})
-vp1e p1e_s 0 pulse(0 {vsupply} {start + 6.3n} {edge} {edge} {width - 2n} {period})
-vp1eb p1eb_s 0 pulse({vsupply} 0 {start + 6.3n} {edge} {edge} {width - 2n} {period})
-vp2 p2_s 0 pulse(0 {vsupply} {start + half + 6.3n} {edge} {edge} {width} {period})
-vp2b p2b_s 0 pulse({vsupply} 0 {start + half + 6.3n} {edge} {edge} {width} {period})
-vp2e p2e_s 0 pulse(0 {vsupply} {start + half + 6.3n} {edge} {edge} {width - 2n} {period})
-vp2eb p2eb_s 0 pulse({vsupply} 0 {start + half + 6.3n} {edge} {edge} {width - 2n} {period})
-rp1 p1_s p1 50
-rp1b p1b_s p1b 50
-rp1e p1e_s p1e 50
-rp1eb p1eb_s p1eb 50
-rp2 p2_s p2 50
-rp2b p2b_s p2b 50
-rp2e p2e_s p2e 50
-rp2eb p2eb_s p2eb 50
-
-* reset ends just after cycle 4 starts
-vrst rst_s 0 pwl(0 {vsupply} {start + 4 * period + 0.5n} {vsupply} {start + 4 * period + 0.5n + edge} 0)
-vrstb rstb_s 0 pwl(0 0 {start + 4 * period + 0.5n} 0 {start + 4 * period + 0.5n + edge} {vsupply})
-rrst rst_s rst 50
-rrstb rstb_s rstb 50
-
-* int1 selects: d = +1 in cycles 0 and 3 of every four, 10 ns into phi2 until phi2 ends
-.param s1_on={start + half + 16.3n}
-.param s1_width={half - 10n - edge}
-vs1p_a s1p_s s1p_m pulse(0 {vsupply} {s1_on} {edge} {edge} {s1_width} {4 * period})
-vs1p_b s1p_m 0 pulse(0 {vsupply} {s1_on + 3 * period} {edge} {edge} {s1_width} {4 * period})
-vs1pb_a s1pb_s s1pb_m pulse({vsupply} 0 {s1_on} {edge} {edge} {s1_width} {4 * period})
-vs1pb_b s1pb_m 0 pulse(0 {-vsupply} {s1_on + 3 * period} {edge} {edge} {s1_width} {4 * period})
-vs1n_a s1n_s s1n_m pulse(0 {vsupply} {s1_on + period} {edge} {edge} {s1_width} {4 * period})
-vs1n_b s1n_m 0 pulse(0 {vsupply} {s1_on + 2 * period} {edge} {edge} {s1_width} {4 * period})
-vs1nb_a s1nb_s s1nb_m pulse({vsupply} 0 {s1_on + period} {edge} {edge} {s1_width} {4 * period})
-vs1nb_b s1nb_m 0 pulse(0 {-vsupply} {s1_on + 2 * period} {edge} {edge} {s1_width} {4 * period})
-rs1p s1p_s s1p 50
-rs1pb s1pb_s s1pb 50
-rs1n s1n_s s1n 50
-rs1nb s1nb_s s1nb 50
-
-* int2 selects follow the held decision in the next phi1
-.param s2_on={start + 6.3n}
-vs2p_a s2p_s s2p_m pulse(0 {vsupply} {s2_on} {edge} {edge} {width} {4 * period})
-vs2p_b s2p_m 0 pulse(0 {vsupply} {s2_on + period} {edge} {edge} {width} {4 * period})
-vs2pb_a s2pb_s s2pb_m pulse({vsupply} 0 {s2_on} {edge} {edge} {width} {4 * period})
-vs2pb_b s2pb_m 0 pulse(0 {-vsupply} {s2_on + period} {edge} {edge} {width} {4 * period})
-vs2n_a s2n_s s2n_m pulse(0 {vsupply} {s2_on + 2 * period} {edge} {edge} {width} {4 * period})
-vs2n_b s2n_m 0 pulse(0 {vsupply} {s2_on + 3 * period} {edge} {edge} {width} {4 * period})
-vs2nb_a s2nb_s s2nb_m pulse({vsupply} 0 {s2_on + 2 * period} {edge} {edge} {width} {4 * period})
-vs2nb_b s2nb_m 0 pulse(0 {-vsupply} {s2_on + 3 * period} {edge} {edge} {width} {4 * period})
-rs2p s2p_s s2p 50
-rs2pb s2pb_s s2pb 50
-rs2n s2n_s s2n 50
-rs2nb s2nb_s s2nb 50
+* Cycle k starts when CLK rises at start + k period. RSTN rises a quarter cycle
+* later, so the synchroniser clears the integrators at the start of cycle 2.
+vclk clk_src 0 pulse(0 {vsupply} {start} 2n 2n {period/2 - 2n} {period})
+vrstn rstn_src 0 pwl(0 0 {start + period/4} 0 {start + period/4 + 2n} {vsupply})
+rclk clk_src clk 50
+rrstn rstn_src rstn 50
 
 xbias ib1 ib2 vdd vss zh_bias
+xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
+
 xint1 inp inn y1p y1n vrefp vrefn vcm ib1 p1 p1b p1e p1eb p2 p2b
 + s1p s1pb s1n s1nb rst rstb vdd vss zh_int1
 xint2 y1p y1n y2p y2n vrefp vrefn vcm ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 + s2p s2pb s2n s2nb rst rstb vdd vss zh_int2
 
-* the comparator loads int2, held in reset
-xcmp y2p y2n vss cmp_dp cmp_dn cmp_q cmp_qb vdd vss zh_comparator
+* The comparator decides on a 20 mV bench pattern that changes in mid phi1,
+* while it is in reset. From cycle 2 on the decisions run +1 -1 -1 +1, which
+* sums to zero over any four cycles and keeps y1 within +-0.2 V.
+vpatp patp 0 pulse(0.59 0.61 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
+vpatn patn 0 pulse(0.61 0.59 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
+xcmp patp patn strobe dp dn q qb vdd vss zh_comparator
+
+xlogic clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
++ rst rstb bs vdd vss zh_dac_logic
+xload bs_load bs vdd vss sg13g2_inv_1
+
+* Until just before CLK starts, each CMC is held to its charge law
+* V(CMC) = Vocm - VCM + V(IB), so the run starts with the CMFB settled instead
+* of after some 30 cycles. The holds are off from then on.
+bhold1 0 xint1.xota.cmc i = time > {start - 1u} ? 0 : 100u * (0.5 * (v(y1p) + v(y1n)) - v(vcm) + v(ib1) - v(xint1.xota.cmc))
+bhold2 0 xint2.xota.cmc i = time > {start - 1u} ? 0 : 100u * (0.5 * (v(y2p) + v(y2n)) - v(vcm) + v(ib2) - v(xint2.xota.cmc))
+
+* integrator output wire loads, as in the modulator
+xwy1p y1p vss cparasitic c=50f
+xwy1n y1n vss cparasitic c=50f
+xwy2p y2p vss cparasitic c=30f
+xwy2n y2n vss cparasitic c=30f
 
 .control
 set num_threads=1
-option reltol=1e-5
-save v(y1p) v(y1n) v(y2p) v(y2n)
-tran 1n 53.5u 0 10n
-
-* y1 is valid at the end of phi2, when cycles 6 and 10 start
 let period = 3.90625e-6
-let t_begin = 12e-6 + 6 * period + 0.5e-9
-let t_end = 12e-6 + 10 * period + 0.5e-9
+let start = 20e-6
+let t_stop = start + 7 * period
+
+* With a 50 ns step limit the figure agreed within 0.5 uV with a run at 10 ns and
+* reltol = 1e-5 (slow, one mismatch sample), at half the CPU time.
+save v(y1p) v(y1n) v(s1p) v(s1n) v(ib1)
+tran 50n $&t_stop 0 50n
+
+let reached = time[length(time) - 1]
+if reached lt t_stop - 1e-9
+  echo "run stopped at $&reached s"
+  quit 1
+end
+
+* bias settled before CLK starts
+let t_last = t_stop - period / 2
+meas tran ib_start find v(ib1) at=$&start
+meas tran ib_end find v(ib1) at=$&t_last
+if abs(ib_end - ib_start) gt 1e-3
+  echo "bias still moving: $&ib_start V at CLK start, $&ib_end V at the end"
+  quit 1
+end
+
+* decisions of cycles 2 to 6, read in mid phi2
+let expect = vector(5)
+let expect[0] = 1
+let expect[1] = -1
+let expect[2] = -1
+let expect[3] = 1
+let expect[4] = 1
+let half = 0.5 * vsupply
+let k = 0
+while k lt 5
+  unlet s1p_mid s1n_mid
+  let t_mid = start + (k + 2.75) * period
+  meas tran s1p_mid find v(s1p) at=$&t_mid
+  meas tran s1n_mid find v(s1n) at=$&t_mid
+  let decision = (s1p_mid gt half) - (s1n_mid gt half)
+  let wanted = expect[k]
+  if decision ne wanted
+    let cycle = k + 2
+    echo "cycle $&cycle: decision $&decision, expected $&wanted"
+    quit 1
+  end
+  let k = k + 1
+end
+
+* y1 is read 10 ns before CLK rises, at the end of phi2 of cycles 2 and 6, so
+* the four decisions between them sum to zero
 let y1 = v(y1p) - v(y1n)
-let y2 = v(y2p) - v(y2n)
+let t_begin = start + 3 * period - 10e-9
+let t_end = start + 7 * period - 10e-9
 meas tran y1_begin find y1 at=$&t_begin
 meas tran y1_end find y1 at=$&t_end
 let offset_mv = (y1_end - y1_begin) / (4 * 0.5) * 1e3
 let offset_abs_mv = abs(offset_mv)
 echo "offset_mv = $&offset_mv"
 echo "offset_abs_mv = $&offset_abs_mv"
-
-meas tran y2_high max y2 from=$&t_begin to=$&t_end
-meas tran y2_low min y2 from=$&t_begin to=$&t_end
-echo "y2_max_v = $&y2_high"
-echo "y2_min_v = $&y2_low"
 .endc
 .end
