@@ -8,6 +8,11 @@
 .param start=20u
 .csparam vsupply={vdd}
 
+* With the default abstol, 3 of 40 mismatch samples at typical stopped with
+* 'timestep too small' about 1 ns into a falling CLK edge. At 1e-10 all three
+* ran through, and the figure moved by under 0.1 uV on two samples that had run.
+.option abstol=1e-10
+
 * The operating point at full supply fails at slow, 0 C, so VDD ramps up from
 * 0 V. CLK stays low until the bias has settled (about 15 us at slow).
 vdd vdd 0 pwl(0 0 1u {vsupply})
@@ -39,11 +44,12 @@ xint1 inp inn y1p y1n vrefp vrefn vcm ib1 p1 p1b p1e p1eb p2 p2b
 xint2 y1p y1n y2p y2n vrefp vrefn vcm ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 + s2p s2pb s2n s2nb rst rstb vdd vss zh_int2
 
-* The comparator decides on a 20 mV bench pattern that changes in mid phi1,
+* The comparator decides on a 100 mV bench pattern that changes in mid phi1,
 * while it is in reset. From cycle 2 on the decisions run +1 -1 -1 +1, which
-* sums to zero over any four cycles and keeps y1 within +-0.2 V.
-vpatp patp 0 pulse(0.59 0.61 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
-vpatn patn 0 pulse(0.61 0.59 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
+* sums to zero over any four cycles and keeps y1 within +-0.2 V. One mismatch
+* sample at typical decided wrong on a 20 mV pattern.
+vpatp patp 0 pulse(0.55 0.65 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
+vpatn patn 0 pulse(0.65 0.55 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
 xcmp patp patn strobe dp dn q qb vdd vss zh_comparator
 
 xlogic clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
