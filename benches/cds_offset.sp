@@ -30,7 +30,7 @@ rinp in_src inp 10k
 rinn in_src inn 10k
 
 * Cycle k starts when CLK rises at start + k period. RSTN rises a quarter cycle
-* later, so the synchroniser clears the integrators at the start of cycle 2.
+* later, so the synchroniser releases the integrators at the start of cycle 2.
 vclk clk_src 0 pulse(0 {vsupply} {start} 2n 2n {period/2 - 2n} {period})
 vrstn rstn_src 0 pwl(0 0 {start + period/4} 0 {start + period/4 + 2n} {vsupply})
 rclk clk_src clk 50
