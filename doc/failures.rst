@@ -168,7 +168,9 @@ name.
 and DAC logic one cds_offset run took 4.5 minutes, which is 6 hours of CPU over
 the 80 mismatch runs. The deck now drives the phases and selects from bench
 sources with the clock generator's typical timing and 0.3 ns edges, and counts
-over one pattern period from cycle 6, which takes about 25 s a run.
+over one pattern period from cycle 6, which takes about 25 s a run. The entry
+'Offset bench with ideal phases' below follows the bench back to the real
+clock generator.
 
 **Whole-modulator run stopped at slow.** The first sign-off run stopped the
 slow corner at 575 us with 'timestep too small' at VREFP (Gear integration,
@@ -292,8 +294,30 @@ its deck with zh_clockgen, a zh_comparator deciding on a 20 mV pattern, and
 zh_dac_logic in their place read -0.354 mV at slow and -0.557 mV at fast on
 mismatch sample 1, against +0.015 and -0.013 mV from the bench with sources.
 That is far over 10% of the figure, so the bench must take the real clock
-generator. One such run costs 160 s, about 3.5 hours of CPU for the 80 samples,
-which is open.
+generator. One such run cost 160 s, about 3.5 hours of CPU for the 80 samples.
+
+The bench now takes zh_clockgen, zh_dac_logic, zh_comparator and zh_bias, with
+CLK at 2 ns edges, and holds each CMC to its charge law until 1 us before the
+clock starts. It counts one DAC pattern from cycle 2 (windows from cycles 2 to
+10 agree within 0.003 mV), and a slow run costs about 61 s alone. Without the
+CMFB hold, fast sample 1 read -0.136 mV in the same window and settled near
++0.005 mV only after about 18 cycles, so the unsettled CMFB of the copy is the
+likely cause of most of its -0.354 and -0.557 mV. With the hold, sample 1 reads
+-0.013 mV at slow and +0.010 mV at fast. A known input of +1 mV reads 1.015 mV.
+
+**Offset bench operating point and pattern.** With the supply up, the offset
+deck's operating point failed at slow (gmin and source stepping both failed),
+so the deck ramps VDD from 0 V in 1 us and keeps CLK low until 20 us, because
+the bias needs about 15 us at slow. On a 20 mV decision pattern, mismatch
+sample 28 at typical decided -1 where +1 was intended, and the deck's pattern
+check voided the run; the pattern is now 100 mV.
+
+**Offset bench stops.** With the real clock generator some mismatch runs stop
+with 'timestep too small' within about a nanosecond of a CLK or RSTN edge, as
+the whole modulator does. abstol = 1e-10 let the three typical samples that
+had stopped at the default run through, and it moves the figure by 0.05 uV, but
+the next 40-sample runs still stopped 2 times at typical and 9 times at slow. A
+40 ns step limit and cshunt = 1e-17 left the stops in place.
 
 **int1 overshoot after phi2.** In the int1_headroom bench at slow the high
 output rises about 0.11 V above its phi2 level some 20 ns after P1E closes,
