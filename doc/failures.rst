@@ -317,7 +317,12 @@ with 'timestep too small' within about a nanosecond of a CLK or RSTN edge, as
 the whole modulator does. abstol = 1e-10 let the three typical samples that
 had stopped at the default run through, and it moves the figure by 0.05 uV, but
 the next 40-sample runs still stopped 2 times at typical and 9 times at slow. A
-40 ns step limit and cshunt = 1e-17 left the stops in place.
+40 ns step limit and cshunt = 1e-17 left the stops in place. With the class-AB
+zh_ota and the new zh_dac_logic the 40-sample runs stopped 2 times at typical
+and 12 times at slow, and the samples that ran gave at most 0.047 and 0.045 mV.
+Rerunning a stopped transient with another step limit inside the deck would not
+help, because the sign-off voids any run whose log holds an ngspice error. The
+row is open with a 'tool:' reason.
 
 **int1 overshoot after phi2.** In the int1_headroom bench at slow the high
 output rises about 0.11 V above its phi2 level some 20 ns after P1E closes,

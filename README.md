@@ -114,7 +114,7 @@ make crossings   # the block benches at the other corner pairings, outside CI
 ```
 
 `make demo` netlists the leaf cells from xschem into build/ and runs the
-modulator bench through `signoff sim`. It takes about 40 minutes of one core.
+modulator bench through `signoff sim`. It takes about 20 to 30 minutes of one core.
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it
 installs what it needs, builds from source, runs `make test` and
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
@@ -126,21 +126,27 @@ means that everything that failed is listed in signoff/pending.
 ## CPU time
 
 A 16-cycle run of the whole modulator at slow (20 us of start-up, 34 reset
-cycles and 19 more) took 7 min 35 s alone, about 7.8 s of CPU a cycle, against
-the plan's budget of about 2 s. Profiles with `rusage all` of whole runs (with other simulations beside
-them, so the last column is loaded time):
+cycles and 19 more, `cycles = 16`) is the yardstick, with `rusage all` after
+`tran` and zh_ota extracted. Device evaluation takes about 88% of the time, so
+the cost follows Newton iterations times devices. zh_dac_logic now uses static
+flip-flops of our own (93 MOS instead of 166, 377 in the whole modulator
+instead of 450), and the bench sets chgtol = 1e-13 so that the charges of small
+logic nodes no longer force fine steps. Up to the first near-tie y1 and y2 stay
+within 0.005 mV of the run with the default chgtol at typical, with the same
+bits and mean.
 
-| setting | run | accepted / rejected points | Newton iterations | device load | CPU a cycle |
+| run at slow, 16 cycles | accepted / rejected points | Newton iterations | MOS | device evaluations | CPU a cycle |
 |---|---|---|---|---|---|
-| Gear, reltol = 1e-4, schematic zh_ota | typical, to the end (1.17 ms) | 190,380 / 73,191 | 965,309 | 89% | 5.9 s |
-| Gear, reltol = 1e-3, schematic zh_ota | typical, stopped at 510 us | 39,256 / 12,725 | 247,162 | 89% | 3.5 s |
-| Gear, reltol = 1e-4, zh_ota extracted | typical, to the end | 189,717 / 72,672 | 960,119 | 88% | 7.6 s |
+| kit flip-flops, reltol = 1e-4, alone | 36,770 / 14,473 | 196,649 | 452 | 88.9 M | 7.5 s |
+| own flip-flops, chgtol = 1e-13, on a busy machine | 20,539 / 6,148 | 131,523 | 379 | 49.8 M | 6.1 s |
+| the two decks side by side | | | | | 9.8 s and 5.0 s |
 
-Device evaluation sets the cost, and most points fall in the 20 ns after each
-CLK edge. reltol = 1e-3 halves the points, but no whole run at that setting
-reached its end at all three corners, so the bench keeps Gear at reltol = 1e-4
-with `minutes = 60`, about 30 to 40 minutes a corner when loaded. Halving the cost is still open
-(signoff/pending, doc/failures.rst).
+Device evaluations fell to 0.56 of the former run and CPU to 0.51 when both
+decks ran side by side. The same deck took 249 to 355 s of CPU at different
+loads of this shared machine, so the 3.9 s a cycle alone that half the former
+cost would need has not been shown, and the item stays in signoff/pending.
+Looser charge tolerances and trtol stopped the 16-cycle run with 'timestep too
+small' (doc/failures.rst). The 256-cycle slow run cost 6.5 s a cycle alone up to its stop at 746.6 us, about 32 minutes for a whole run, so the modulator bench keeps `minutes = 60`.
 
 ## Repository
 
