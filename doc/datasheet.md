@@ -49,19 +49,19 @@ end of the phi1 in which the synchronised reset ends.
 | zh_switch_s | 3u/6u transmission gate | worst on-resistance 1.50 / 13.5 / 0.57 kohm (switches) |
 | zh_switch_l | 8u/16u transmission gate, inside the OTA1 loop | 0.54 / 4.44 / 0.21 kohm (switches) |
 | zh_bias | beta-multiplier, 113 kohm rppd, start-up with current sensor | IB1 1.99 / 1.49 / 2.00 uA, 4.0 / 3.0 / 4.0 uA supply (bias_startup) |
-| zh_ota | folded cascode, PMOS common-source output, 3 pF Miller, SC CMFB; drawn, 124.7 x 155.2 um | OTA1 gain 88.6 / 89.3 / 81.1 dB, PM 76.5 / 75.8 / 75.3 deg extracted, bias from zh_bias (ota1, signoff sim on the extracted layout) |
+| zh_ota | folded cascode, PMOS common-source output with class-AB sinks (gates coupled to the first stage by 1 pF, held at IB by 50 kohm rhigh), 3 pF Miller, SC CMFB; drawn, 125.9 x 192.0 um | see the results table (ota1, ota2, int1_headroom, cmfb; extracted layout, bias from zh_bias) |
 | zh_comparator | StrongARM latch, NOR SR latch | decides 1 mV in 0.86 / 1.88 / 0.65 ns (comparator) |
 | zh_clockgen | cross-coupled NAND with capacitor delays | non-overlap 3.8 / 6.9 / 2.5 ns, early lead 2.0 / 3.7 / 1.3 ns (clockgen) |
-| zh_dac_logic | reset synchroniser, FRC, DAC selects, BS buffer | no overlap, forced reset decisions (dac_logic) |
+| zh_dac_logic | reset synchroniser and FRC in static flip-flops of our own (pass gates, weak keepers), DAC selects, BS buffer; 93 MOS | no overlap, forced reset decisions, one reset release (dac_logic) |
 
 These figures come from the block benches of the sign-off run named in the
 README. The bias_startup figures at a corner are those at its own supply and
 temperature. Its start-up figure counts the injector current into the core.
 The sensor's bleed, which always flows (13 to 37 nA, 3 to 7% of the 0.5 uA
 reference), sets the sensor's threshold and is printed apart as bleed_na.
-The cds_offset deck was also run once outside sign-off, on mismatch sample 1 at
-slow, with +1 mV and -3 mV of DC added at the input. It read +1.018 and
--2.994 mV.
+The cds_offset deck drives the phases from zh_clockgen and the DAC selects
+from zh_dac_logic. A copy of it with +1 mV of DC added at the input, run
+outside sign-off on mismatch sample 1 at fast, read 1.015 mV.
 
 ## Noise
 
