@@ -28,12 +28,13 @@ the crossings stay out of it. ``make crossings`` runs every case, for example::
 Results
 -------
 
-All figures come from the schematic. Each cell gives the worst value over the
-crossings that the bench ran, with the corner where it occurred. The rows that
-hold at typical only (ota1_supply_current, ota2_supply_current,
-bias_supply_current) are printed by these runs but not judged. The bias
-start-up rows run their own supply and temperature ends at every crossing, so
-only the process and passives of the crossing apply to them.
+The figures come from the extracted zh_ota in every bench that holds it (ota1,
+ota2, cmfb, sampling, int1_headroom) and from the schematic elsewhere. Each cell
+gives the worst value over the crossings that the bench ran, with the corner
+where it occurred. The rows that hold at typical only (ota1_supply_current,
+ota2_supply_current, bias_supply_current) are printed by these runs but not
+judged. The bias start-up rows run their own supply and temperature ends at
+every crossing, so only the process and passives of the crossing apply to them.
 
 =============== ======================= ===================== ============================
 bench           row                     limit                 worst value (corner)
@@ -49,60 +50,50 @@ clockgen        clockgen_lead1          at least 0.5 ns       1.58 (ff_1p32V_70C
 clockgen        clockgen_lead2          at least 0.5 ns       1.626 (ff_1p32V_70C_wcs)
 clockgen        clockgen_strobe_gap     at least 0.2 ns       0.394 (ff_1p32V_70C_wcs)
 clockgen        clockgen_supply_current at most 3 uA          2.353 (ff_1p32V_70C_wcs)
-dac_logic       dac_select_overlap      at most 0 ns          0; **no figures** at ss_1p08V_0C_bcs
-dac_logic       dac_select_overlap_int2 at most 0 ns          0; **no figures** at ss_1p08V_0C_bcs
-dac_logic       dac_forced_decision     at least 1            1; **no figures** at ss_1p08V_0C_bcs
-dac_logic       dac_pattern             at most 0             0; **no figures** at ss_1p08V_0C_bcs
-bias_startup    bias_startup_time       at most 50 us         11.73 (ss_1p08V_0C_bcs, 1.08 V, 0 C)
-bias_startup    bias_startup_current    at least 0.2 uA       0.4056 (ff_1p32V_70C_wcs, 1.08 V, 0 C)
-bias_startup    bias_startup_release    at most 1 %           0.0053 (ff_1p32V_70C_wcs, 1.08 V, 70 C)
-ota1            ota1_gain               at least 60 dB        81.14 (ff_1p08V_70C); **no figures** at ss_1p32V_0C
-ota1            ota1_phase_margin       at least 55 deg       75.60 (ss_1p08V_0C_bcs); **no figures** at ss_1p32V_0C
-ota1            ota1_cm_phase_margin    at least 45 deg       68.47 (ss_1p08V_0C_bcs); **no figures** at ss_1p32V_0C
-ota1            ota1_gain_swing         at least 60 dB        79.31 (ff_1p08V_70C); **no figures** at ss_1p32V_0C
-ota2            ota2_gain               at least 60 dB        84.45 (ff_1p08V_70C)
-ota2            ota2_phase_margin       at least 55 deg       83.18 (ss_1p08V_0C_bcs)
-ota2            ota2_cm_phase_margin    at least 45 deg       73.67 (ss_1p08V_0C_bcs)
-cmfb            cmfb_offset             -20 to 20 mV          8.636 (ss_1p08V_0C_bcs)
-cmfb            cmfb_law                -5 to 5 mV            -1.337 (ss_1p32V_0C)
-sampling        sampling_settling       at most 61 ppm        22.25 (ss_1p08V_0C_bcs)
-int1_headroom   int1_headroom           at least 0.15 V       0.1716 (ss_1p08V_0C_bcs)
+dac_logic       dac_select_overlap      at most 0 ns          0 (all four)
+dac_logic       dac_select_overlap_int2 at most 0 ns          0 (all four)
+dac_logic       dac_forced_decision     at least 1            1 (all four)
+dac_logic       dac_reset_hold          at most 0.1 V         0.0003 (ff_1p32V_70C_wcs)
+dac_logic       dac_pattern             at most 0             0 (all four)
+bias_startup    bias_startup_time       at most 50 us         11.75 (ss_1p08V_0C_bcs)
+bias_startup    bias_startup_current    at least 0.2 uA       0.4056 (ff_1p32V_70C_wcs)
+bias_startup    bias_startup_release    at most 1 %           0.0053 (ff_1p32V_70C_wcs)
+ota1            ota1_gain               at least 60 dB        80.91 (ff_1p08V_70C); **no figures** at ss_1p32V_0C
+ota1            ota1_phase_margin       at least 55 deg       76.05 (ss_1p08V_0C_bcs); **no figures** at ss_1p32V_0C
+ota1            ota1_cm_phase_margin    at least 45 deg       67.50 (ss_1p08V_0C_bcs); **no figures** at ss_1p32V_0C
+ota1            ota1_gain_swing         at least 60 dB        79.09 (ff_1p08V_70C); **no figures** at ss_1p32V_0C
+ota2            ota2_gain               at least 60 dB        84.34 (ff_1p08V_70C)
+ota2            ota2_phase_margin       at least 55 deg       78.70 (ss_1p08V_0C_bcs)
+ota2            ota2_cm_phase_margin    at least 45 deg       70.07 (ss_1p08V_0C_bcs)
+cmfb            cmfb_offset             -20 to 20 mV          -8.596 (ff_1p32V_70C_wcs)
+cmfb            cmfb_law                -5 to 5 mV            -1.181 (ss_1p08V_0C_bcs)
+sampling        sampling_settling       at most 61 ppm        28.5 (ss_1p08V_0C_bcs)
+int1_headroom   int1_headroom           at least 0.15 V       0.2080 (ss_1p08V_0C_bcs)
 =============== ======================= ===================== ============================
 
-The headroom bench gives 0.1805 V at ff_1p08V_70C, 0.3101 V at ss_1p32V_0C and
-0.3379 V at ff_1p32V_70C_wcs. At the sign-off corners in the same run it gives
-0.2975 V (typical), 0.1636 V (slow) and 0.3419 V (fast).
+The headroom bench gives 0.2111 V at ff_1p08V_70C, 0.3407 V at ss_1p32V_0C and
+0.3306 V at ff_1p32V_70C_wcs.
 
 Failures
 --------
 
-dac_logic at ss_1p08V_0C_bcs stops with 'timestep too small' at node clk
-(19.53 us into the run), so the run gives no figures and its four rows fail
-there. The same deck completes at the other three crossings and at the
-sign-off corners.
-
 ota1 at ss_1p32V_0C gives no figures. The Newton operating point fails, and the
 transient operating point that ngspice falls back on cannot charge the 1 F
-filter of the bench's common-mode hold, so it settles with CMC near 0 V, both
-outputs at VDD and no loop gain. The same happens with an ideal 2 uA bias and
-in every mismatch sample at slow.
+filter of the bench's common-mode hold or the 1 F capacitor of its CM loop
+probe, so it settles with CMC near 0 V, both outputs near VDD and no loop gain.
+The same happens in every mismatch sample at slow (signoff/pending,
+ota1-mismatch).
 
-The int1_headroom operating point is fragile. Gmin stepping converged in all 14
-runs above, but a rerun at slow at 16:23 UTC, after the leaf netlists had been
-regenerated, failed for side = 1 ('timestep too small' at node clk in the
-transient operating point) and gave 0.1611 V for side = -1. The failed run gives
-no figure, so the row fails there instead of passing.
+dac_logic stopped with 'timestep too small' at ss_1p08V_0C_bcs in the earlier
+run with the kit's flip-flops. With the flip-flops of our own it runs at all
+four crossings.
 
 Runs
 ----
 
-Every case was run once on 2026-12-23 from the project's root, one thread per
-simulation, with the switches, comparator and clockgen at all six crossings and
-the other benches at the first four::
-
-    signoff sim signoff/crossings/zap_hush_crossings.toml BENCH --corner ss_1p32V_0C,ff_1p08V_70C,ss_1p08V_0C_bcs,ff_1p32V_70C_wcs -j 1
-
-The int1_headroom run also took the three sign-off corners, with ``-j 2``. The
-logic and op-amp benches ran between 15:36 and 15:50 UTC and int1_headroom
-between 15:51 and 15:55 UTC, before zh_ota was given its layout. The whole
-modulator is not part of the crossings.
+Every case was run once by ``make crossings`` on 2026-12-23 between 22:12 and
+22:30 UTC, from the project's root, one thread per simulation and two
+simulations at a time, with the switches, comparator and clockgen at all six
+crossings and the other benches at the first four. zh_ota was drawn with its
+class-AB sinks and extracted, and zh_dac_logic had its flip-flops of our own.
+The whole modulator is not part of the crossings.
