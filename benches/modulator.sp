@@ -6,11 +6,6 @@
 
 .param vsupply={vdd}
 
-* Every charge under 0.1 pC gets the truncation tolerance of 0.1 pC, so the
-* logic nodes stop setting fine steps while the integrator capacitors keep their
-* own. A 16-cycle typical run moved y1 and y2 by under 0.06 mV.
-.option chgtol=1e-13
-
 .param cycles=256
 .csparam cycles={cycles}
 .csparam t_stop={20u + (34 + 3.25 + cycles) * 3.90625u}

@@ -279,8 +279,11 @@ chgtol = 1e-13 removed 42% of the accepted points and about 35% of the
 iterations of the 16-cycle run, and kept y1 and y2 within 0.005 mV of the
 default run up to the first near-tie (0.056 mV over all 16 decisions, same
 bits). chgtol = 1e-12, 3e-13 and 2e-13, and trtol = 20 on top of 1e-13, each
-stopped a 16-cycle run with 'timestep too small' at one corner or more, so the
-bench keeps reltol = 1e-4 with chgtol = 1e-13.
+stopped a 16-cycle run with 'timestep too small' at one corner or more. The
+whole typical run of CI with chgtol = 1e-13 then stopped at 965.3 us, and so
+did copies with abstol = 1e-10 (896.9 us), with a 30 ns step limit (1006.3 us)
+and with abstol = 1e-10 alone (568.8 us). The copy with the default chgtol and
+the new logic completed (mean 0.500), so the bench keeps the default chgtol.
 
 **CPU time moves with the load of the machine.** The same 16-cycle slow deck,
 with identical iteration counts, took 249 s, 290 s and 355 s of CPU at

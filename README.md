@@ -130,10 +130,11 @@ cycles and 19 more, `cycles = 16`) is the yardstick, with `rusage all` after
 `tran` and zh_ota extracted. Device evaluation takes about 88% of the time, so
 the cost follows Newton iterations times devices. zh_dac_logic now uses static
 flip-flops of our own (93 MOS instead of 166, 377 in the whole modulator
-instead of 450), and the bench sets chgtol = 1e-13 so that the charges of small
-logic nodes no longer force fine steps. Up to the first near-tie y1 and y2 stay
-within 0.005 mV of the run with the default chgtol at typical, with the same
-bits and mean.
+instead of 450). chgtol = 1e-13 cut the points of the 16-cycle runs further and
+kept y1 and y2 within 0.005 mV up to the first near-tie, but in the whole
+typical run of CI it stopped with 'timestep too small' at 965.3 us, so the
+bench keeps the default chgtol; with it the whole typical run completed (mean
+0.500, rail margin 0.354 V, 47.8 uW, 33.7 minutes on a loaded machine).
 
 | run at slow, 16 cycles | accepted / rejected points | Newton iterations | MOS | device evaluations | CPU a cycle |
 |---|---|---|---|---|---|
