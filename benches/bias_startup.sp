@@ -56,6 +56,7 @@ let idd_ua = 1e6*supply[last]
 let ib1_ua = 1e6*ib1[last]
 let ib2_ua = 1e6*ib2[last]
 let bleed_na = 1e9*abs(bleed[last])
+wrdata startup_$ramp v(vdd) ib1
 
 echo "settle_us = $&settle_us"
 echo "ibias_ua = $&ibias_ua"

@@ -156,6 +156,7 @@ meas ac ugf1 when t1db=0 fall=last
 meas ac ugf2 when t2db=0 fall=last
 meas ac pm1 find t1pm at=ugf1
 meas ac pm2 find t2pm at=ugf2
+wrdata ota1_loop.txt t1db t1pm t2db t2pm
 
 setplot ac3
 let y1 = i(vcmt1)

@@ -119,6 +119,14 @@ the old zh_bias.sch text and no longer applied after the redraw. It was
 rewritten against the new drawing (the injector gate tied to a VDD label) and
 still fails bias_startup_release (69.5% at typical).
 
+**Device order changed by a redraw.** xschem writes the devices in the order in
+which they appear in the file, so the first redraw of zh_clockgen listed the
+early-phase drivers before the phase drivers. The order has no electrical
+effect, but it hid the real comparison in a diff. The blocks were put back in
+the old order, so the netlists of the redrawn zh_clockgen, zh_switch_s and
+zh_switch_l match the old ones line for line, and a netgen comparison of old
+against new matches uniquely.
+
 zh_comparator, zh_clockgen and zh_dac_logic
 -------------------------------------------
 

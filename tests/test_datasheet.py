@@ -2,8 +2,8 @@ import pytest
 
 from tools import datasheet
 
-MAX_ROW = {"name": "power", "max": 100, "unit": "uW"}
-MIN_ROW = {"name": "gain", "min": 60, "unit": "dB"}
+MAX_ROW = {"name": "power", "max": 100, "unit": "uW", "figure": "modulator.supply_uw"}
+MIN_ROW = {"name": "gain", "min": 60, "unit": "dB", "figure": "ota1.gain_db"}
 BAND_ROW = {"name": "mean", "min": 0.48, "max": 0.52}
 
 
@@ -30,7 +30,7 @@ def test_values_grouped_by_corner(tmp_path):
                     "gain,slow_1p08V_0C sample 4,65,dB,schematic\n")
     values = datasheet.read_values(path)
     assert values == {"gain": {"typ_1p20V_27C": [80.0], "slow_1p08V_0C": [70.0, 65.0]}}
-    assert datasheet.table({"gain": MIN_ROW}, values) == ["| gain | at least 60 dB | 80 | 65 | not run |"]
+    assert datasheet.table({"gain": MIN_ROW}, values) == ["| gain | at least 60 dB | 80 | 65 | not run | extracted |"]
 
 
 @pytest.mark.parametrize("text", ["", "row,where\n", "row,where,value\ngain,typ_1p20V_27C,\n",
@@ -45,3 +45,8 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(OSError):
         datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_unknown_bench_has_no_view():
+    with pytest.raises(ValueError):
+        datasheet.view({"name": "gain", "figure": "nobench.gain_db"})

@@ -30,3 +30,42 @@ def test_plot_written(tmp_path):
     rows = [(n, 0.01 * n, -0.01 * n, n % 2) for n in range(8)]
     plots.plot_cycles(rows, "test", tmp_path / "plot.png")
     assert (tmp_path / "plot.png").stat().st_size > 1000
+
+
+def test_reads_wrdata(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(" 1.0 88.0 1.0 179.0\n 10.0 87.0 10.0 170.0\n")
+    assert plots.read_wrdata(path, 2) == [[1.0, 88.0, 179.0], [10.0, 87.0, 170.0]]
+
+
+@pytest.mark.parametrize("text", ["", "1.0 88.0 1.0\n", "1.0 88.0 1.0 nan?\n"])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plots.read_wrdata(path, 2)
+
+
+def test_reads_signed_figure(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("offset_mv = -0.0312\noffset_abs_mv = 0.0312\n")
+    assert plots.read_figure(path, "offset_mv") == -0.0312
+    assert plots.read_figure(path, "offset_abs_mv") == 0.0312
+
+
+@pytest.mark.parametrize("text", ["", "offset_abs_mv = 0.03\n", "offset_mv = stopped\n"])
+def test_missing_figure_fails(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plots.read_figure(path, "offset_mv")
+
+
+def test_offset_samples_count_stopped_runs(tmp_path):
+    for sample, text in ((1, "offset_mv = 0.02\n"), (2, "run stopped at 1e-6 s\n"), (3, "offset_mv = -0.04\n")):
+        folder = tmp_path / f"typ_sample_{sample}"
+        folder.mkdir()
+        (folder / "run.log").write_text(text)
+    values, stopped = plots.offset_samples(tmp_path / "typ")
+    assert sorted(values) == [-0.04, 0.02]
+    assert stopped == 1

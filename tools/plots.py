@@ -49,19 +49,132 @@ def plot_cycles(rows, title, out):
     plt.close(figure)
 
 
+def read_wrdata(path, vectors):
+    """Columns of an ngspice wrdata file: the scale, then one value a vector."""
+    rows = []
+    for number, line in enumerate(pathlib.Path(path).read_text().split("\n"), start=1):
+        if not line.strip():
+            continue
+        try:
+            fields = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
+        if len(fields) != 2 * vectors:
+            raise ValueError(f"{path}:{number}: expected {2 * vectors} fields, got {len(fields)}")
+        rows.append([fields[0]] + fields[1::2])
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    return rows
+
+
+def read_figure(path, name):
+    """The value that a run log prints as 'name = number'."""
+    for line in pathlib.Path(path).read_text().split("\n"):
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            try:
+                return float(parts[1])
+            except ValueError:
+                raise ValueError(f"{path}: {name} is not a number: {parts[1].strip()!r}") from None
+    raise ValueError(f"{path}: no {name}")
+
+
+def plot_loop(curves, out):
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.6))
+    for label, rows in curves:
+        frequency = [r[0] for r in rows]
+        gain.semilogx(frequency, [r[1] for r in rows], label=label)
+        phase.semilogx(frequency, [r[2] - 180 for r in rows], label=label)
+    gain.axhline(0, color="k", linewidth=0.6)
+    gain.set_ylabel("loop gain (dB)")
+    gain.grid(alpha=0.3, which="both")
+    gain.legend(fontsize=8)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    phase.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def plot_startup(curves, out):
+    figure, (supply, bias) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2))
+    for label, rows in curves:
+        time_us = [1e6 * r[0] for r in rows]
+        supply.plot(time_us, [r[1] for r in rows], label=label)
+        bias.plot(time_us, [1e6 * r[2] for r in rows], label=label)
+    supply.set_ylabel("VDD (V)")
+    supply.grid(alpha=0.3)
+    supply.legend(fontsize=8)
+    bias.set_ylabel("IB1 (uA)")
+    bias.set_xlabel("time (us)")
+    bias.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def plot_offsets(groups, out):
+    figure, axes = plt.subplots(figsize=(7, 3.4))
+    axes.hist([values for _, values in groups], bins=16, label=[label for label, _ in groups])
+    axes.set_xlabel("input-referred offset (mV)")
+    axes.set_ylabel("samples")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+CORNER_LABELS = {"typ_1p20V_27C": "typical", "slow_1p08V_0C": "slow", "fast_1p32V_70C": "fast"}
+
+
+def offset_samples(folder):
+    """Signed offsets of the mismatch runs that printed one; runs that stopped are counted apart."""
+    values, stopped = [], 0
+    for run in sorted(folder.parent.glob(folder.name + "_sample_*")):
+        try:
+            values.append(read_figure(run / "run.log", "offset_mv"))
+        except ValueError:
+            stopped += 1
+    return values, stopped
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="sign-off output folder, e.g. build/signoff/zap_hush")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
 
-    run = pathlib.Path(args.run)
-    cycles = run / "spec/modulator/typ_1p20V_27C/cycles.txt"
-    rows = read_cycles(cycles)
+    run, out = pathlib.Path(args.run) / "spec", pathlib.Path(args.out)
+
+    # modulator states
+    rows = read_cycles(run / "modulator/typ_1p20V_27C/cycles.txt")
     mean = sum(2 * r[3] - 1 for r in rows) / len(rows)
     shown = rows[:64]
     plot_cycles(shown, f"typical, +0.2 V in, first {len(shown)} of {len(rows)} cycles, mean {mean:.4f}",
-                pathlib.Path(args.out) / "modulator_typ.png")
+                out / "modulator_typ.png")
+
+    # OTA1 loop in both phases at each corner
+    curves = []
+    for corner, label in CORNER_LABELS.items():
+        loop = read_wrdata(run / "ota1" / corner / "ota1_loop.txt", 4)
+        curves.append((f"{label}, phi1", [[r[0], r[1], r[2]] for r in loop]))
+        curves.append((f"{label}, phi2", [[r[0], r[3], r[4]] for r in loop]))
+    plot_loop(curves, out / "ota1_loop.png")
+
+    # bias start-up from the 10 us ramp
+    plot_startup([(label, read_wrdata(run / "bias_startup" / corner / "startup_10e-6", 2))
+                  for corner, label in CORNER_LABELS.items()], out / "bias_startup.png")
+
+    # offset of the mismatch samples
+    groups = []
+    for corner in ("typ_1p20V_27C", "slow_1p08V_0C"):
+        values, stopped = offset_samples(run / "cds_offset" / corner)
+        if not values:
+            raise ValueError(f"no offset samples at {corner}")
+        groups.append((f"{CORNER_LABELS[corner]}, {len(values)} samples ({stopped} stopped)", values))
+    plot_offsets(groups, out / "cds_offset.png")
     return 0
 
 

@@ -127,27 +127,27 @@ means that everything that failed is listed in signoff/pending.
 
 A 16-cycle run of the whole modulator at slow (20 us of start-up, 34 reset
 cycles and 19 more, `cycles = 16`) is the yardstick, with `rusage all` after
-`tran` and zh_ota extracted. Device evaluation takes about 88% of the time, so
-the cost follows Newton iterations times devices. zh_dac_logic now uses static
+`tran` and zh_ota extracted. Device evaluation takes about 80 to 88% of the
+time, so the cost follows Newton iterations times devices, and that product is
+the figure we compare, because the CPU seconds of one deck moved by 40% with
+the load of other runs on this shared machine. zh_dac_logic now uses static
 flip-flops of our own (93 MOS instead of 166, 377 in the whole modulator
-instead of 450). chgtol = 1e-13 cut the points of the 16-cycle runs further and
-kept y1 and y2 within 0.005 mV up to the first near-tie, but in the whole
-typical run of CI it stopped with 'timestep too small' at 965.3 us, so the
-bench keeps the default chgtol; with it the whole typical run completed (mean
-0.500, rail margin 0.354 V, 47.8 uW, 33.7 minutes on a loaded machine).
+instead of 450).
 
-| run at slow, 16 cycles | accepted / rejected points | Newton iterations | MOS | device evaluations | CPU a cycle |
+| run at slow, 16 cycles | accepted / rejected points | Newton iterations | MOS | device evaluations | user CPU a cycle |
 |---|---|---|---|---|---|
 | kit flip-flops, reltol = 1e-4, alone | 36,770 / 14,473 | 196,649 | 452 | 88.9 M | 7.5 s |
+| own flip-flops, reltol = 1e-4, load average 12 to 15 on 8 cores | 34,359 / 12,723 | 179,178 | 379 | 67.9 M | 6.1 s |
 | own flip-flops, chgtol = 1e-13, on a busy machine | 20,539 / 6,148 | 131,523 | 379 | 49.8 M | 6.1 s |
-| the two decks side by side | | | | | 9.8 s and 5.0 s |
 
-Device evaluations fell to 0.56 of the former run and CPU to 0.51 when both
-decks ran side by side. The same deck took 249 to 355 s of CPU at different
-loads of this shared machine, so the 3.9 s a cycle alone that half the former
-cost would need has not been shown, and the item stays in signoff/pending.
-Looser charge tolerances and trtol stopped the 16-cycle run with 'timestep too
-small' (doc/failures.rst). The 256-cycle slow run cost 6.5 s a cycle alone up to its stop at 746.6 us, about 32 minutes for a whole run, so the modulator bench keeps `minutes = 60`.
+The bench runs the second setting, which is the one that completes its whole
+runs: 0.76 of the former device evaluations. The third setting needed only 0.56
+and took 0.51 of the former CPU when both decks ran side by side, but in the
+whole typical run it stopped with 'timestep too small' at 965.3 us, as did
+looser charge tolerances and trtol in the 16-cycle run (doc/failures.rst).
+Half the former cost is therefore not shown, and the item stays in
+signoff/pending. The whole typical run took 33.7 minutes on a loaded machine,
+so the modulator bench has `minutes = 60`.
 
 ## Repository
 
