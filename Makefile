@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/zh_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout crossings test demo signoff clean
+.PHONY: all netlists layout crossings test rtl-test flow demo signoff clean
 
 all: netlists layout
 
@@ -57,8 +57,19 @@ crossings: netlists layout
 	done; \
 	exit $$status
 
-test:
+test: rtl-test
 	python3 -m pytest -q tests
+
+# decimator testbenches (Icarus, a few seconds)
+rtl-test:
+	bash benches/rtl_bench.sh zh_sinc3_tb tb/zh_sinc3_tb.sv model/zh_modulator_model.sv rtl/zh_sinc3.sv
+	@grep -q '^failures = 0$$' build/rtl/zh_sinc3_tb/zh_sinc3_tb.log
+	bash benches/rtl_bench.sh zh_sinc3_reset_tb tb/zh_sinc3_reset_tb.sv rtl/zh_sinc3.sv
+	@grep -q '^unknown_outputs = 0$$' build/rtl/zh_sinc3_reset_tb/zh_sinc3_reset_tb.log
+
+# zh_sinc3 through OpenROAD-flow-scripts into build/flow, with its slack and route figures
+flow:
+	bash flow/run.sh
 
 # whole modulator at typical; prints the bitstream mean and the other figures
 demo: netlists
