@@ -6,7 +6,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 work=$(mkdir -p "$work" && cd "$work" && pwd)
 threads=${FLOW_THREADS:-2}
-limit=${FLOW_TIMEOUT:-1800}
+limit=${FLOW_TIMEOUT:-1200}
 
 platform_dir=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/zh_sinc3/base
