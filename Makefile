@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/zh_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout crossings test rtl-test flow demo signoff clean
+.PHONY: all netlists layout crossings test rtl-test flow gl-test demo signoff clean
 
 all: netlists layout
 
@@ -70,6 +70,17 @@ rtl-test:
 # zh_sinc3 through OpenROAD-flow-scripts into build/flow, with its slack and route figures
 flow:
 	bash flow/run.sh
+
+# both decimator testbenches on the routed netlist of the last flow run
+STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+ROUTED := build/flow/results/ihp-sg13g2/zh_sinc3/base/6_final.v
+gl-test: $(ROUTED)
+	SIGNOFF_DIR=build/gl/zh_sinc3_tb bash benches/rtl_bench.sh zh_sinc3_tb tb/zh_sinc3_tb.sv \
+		model/zh_modulator_model.sv $(ROUTED) $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
+	@grep -q '^failures = 0$$' build/gl/zh_sinc3_tb/zh_sinc3_tb.log
+	SIGNOFF_DIR=build/gl/zh_sinc3_reset_tb bash benches/rtl_bench.sh zh_sinc3_reset_tb tb/zh_sinc3_reset_tb.sv \
+		$(ROUTED) $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
+	@grep -q '^unknown_outputs = 0$$' build/gl/zh_sinc3_reset_tb/zh_sinc3_reset_tb.log
 
 # whole modulator at typical; prints the bitstream mean and the other figures
 demo: netlists
