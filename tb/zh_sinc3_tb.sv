@@ -10,17 +10,17 @@ module zh_sinc3_tb;
     localparam int WORDS = 400;
     localparam int RESET_CYCLES = 40;
 
-    // The forced stretch starts off the word grid so that every word around
-    // it mixes model bits with forced ones.
+    // The forced stretch starts off the word grid so that the words at its
+    // edges mix model bits with forced ones.
     localparam int FORCE_START = 100 * RATIO + 37;
     localparam int FORCE_LENGTH = 640;
 
     localparam real AMPLITUDE = 0.25;
     localparam real FREQUENCY = 45.0;
 
-    // Newest sample in word m is 128 m + NEWEST, counted from the first rising
-    // edge after reset, because the integrators and the comb input each add a
-    // register.
+    // Word m holds the samples up to 128 m + NEWEST, counted from the first
+    // rising edge after reset, because the three registered integrators hold
+    // back the last three samples.
     localparam int NEWEST = RATIO - 4;
 
     localparam longint FULL_SCALE = 64'sd1 << 21;
