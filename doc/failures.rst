@@ -411,3 +411,27 @@ loop probe holds CMC at its starting value. Open.
 the modulator deck left its value undefined, and the decision then read as -1.
 The deck now stops without figures when the counted window, which follows the
 last falling edge of the synchronised reset, would end after the transient.
+
+zh_sinc3 and its flow
+---------------------
+
+**Core over-full.** The first floorplan (200 um die, 160 um core) reached 110%
+utilisation, and global placement stopped (GPL-0301). The default ABC script
+had mapped the six 23-bit adders for speed, giving 24,800 um2 after synthesis.
+ABC_AREA = 1 brings this to 19,300 um2, and a 240 um die with a 200 um core
+places it at about half density.
+
+**Hold repair stopped at its buffer limit.** After the clock tree, repair
+inserted 308 buffers and stopped with RSZ-0060, leaving about -0.25 ns on every
+register. The 0.5 ns clock uncertainty applied to hold as well as setup. It now
+applies to setup only. Hold keeps the 5% derate and the 0.1 ns repair margin,
+and the routed design needs 86 hold buffers.
+
+**Reference summed across words.** In the first testbench, `longint sum = 0;`
+inside an always block was set to zero only once, at time zero, because the
+variable is static, so the reference kept adding up across words. The
+declaration and the assignment are now separate.
+
+**Testbench waiting forever.** When a broken decimator never asserted valid,
+the testbench waited for its words without end. The wait now ends after a fixed
+number of cycles, and missing words count as failures.

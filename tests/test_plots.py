@@ -69,3 +69,9 @@ def test_offset_samples_count_stopped_runs(tmp_path):
     values, stopped = plots.offset_samples(tmp_path / "typ")
     assert sorted(values) == [-0.04, 0.02]
     assert stopped == 1
+
+
+@pytest.mark.parametrize("values, expected", [([170.0, -175.0, -160.0], [170.0, 185.0, 200.0]),
+                                              ([-170.0, 175.0, 160.0], [-170.0, -185.0, -200.0])])
+def test_phase_unwrapped_both_ways(values, expected):
+    assert plots.unwrap_degrees(values) == pytest.approx(expected)

@@ -79,12 +79,27 @@ def read_figure(path, name):
     raise ValueError(f"{path}: no {name}")
 
 
-def plot_loop(curves, out):
+def unwrap_degrees(values):
+    out, offset = [], 0.0
+    for index, value in enumerate(values):
+        if index:
+            step = value + offset - out[-1]
+            offset -= 360.0 * round(step / 360.0)
+        out.append(value + offset)
+    return out
+
+
+def plot_loop(curves, out, lowest_hz=1e3):
+    """Loop gain and phase from the phase-margin vectors (180 degrees plus the phase).
+
+    The bench's DC holds shape the loop below about 1 kHz, so the plot starts there.
+    """
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.6))
     for label, rows in curves:
+        rows = [r for r in rows if r[0] >= lowest_hz]
         frequency = [r[0] for r in rows]
         gain.semilogx(frequency, [r[1] for r in rows], label=label)
-        phase.semilogx(frequency, [r[2] - 180 for r in rows], label=label)
+        phase.semilogx(frequency, unwrap_degrees([r[2] - 180 for r in rows]), label=label)
     gain.axhline(0, color="k", linewidth=0.6)
     gain.set_ylabel("loop gain (dB)")
     gain.grid(alpha=0.3, which="both")
