@@ -31,7 +31,8 @@ DECKS = {
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-ERROR = re.compile(r"error|timestep too small|aborted|singular matrix", re.IGNORECASE)
+# ngspice reports a recovered operating point as a warning, which is not a failure
+ERROR = re.compile(r"^\s*error\b|timestep too small|aborted", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -53,19 +54,26 @@ def run_deck(name, header, netlist, folder):
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"{name}: ngspice exit status {status} (see {log})")
+    try:
+        return read_figures(log.read_text(errors="replace"), DECKS[name])
+    except BenchError as failure:
+        raise BenchError(f"{name}: {failure} (see {log})") from None
+
+
+def read_figures(text, required):
+    """Figures printed as 'name = value'; an ngspice error or a missing figure fails."""
     figures = {}
     for line in text.splitlines():
+        if ERROR.search(line):
+            raise BenchError(line.strip())
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    errors = [line for line in text.splitlines() if ERROR.search(line)]
-    if status != 0 or errors:
-        detail = errors[0] if errors else f"exit status {status}"
-        raise BenchError(f"{name}: {detail} (see {log})")
-    missing = [key for key in DECKS[name] if key not in figures or not math.isfinite(figures[key])]
+    missing = [key for key in required if key not in figures or not math.isfinite(figures[key])]
     if missing:
-        raise BenchError(f"{name}: no {', '.join(missing)} in {log}")
+        raise BenchError(f"no {', '.join(missing)}")
     return figures
 
 

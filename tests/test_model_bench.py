@@ -1,0 +1,50 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xint1.xota.zn
+gain_db = 88.5746
+gain_swing_db = 87.6211
+gain_db = 88.0
+"""
+
+
+def test_last_value_of_each_figure():
+    figures = bench.read_figures(LOG, ("gain_db", "gain_swing_db"))
+    assert figures["gain_db"] == 88.0
+    assert figures["gain_swing_db"] == pytest.approx(87.6211)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_figures(LOG, ("gain_db", "offset_mv"))
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_figures("gain_db = 8x.5\n", ("gain_db",))
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector ugf1",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.00028e-05",
+    "tran simulation(s) aborted",
+])
+def test_simulator_failure_fails(line):
+    with pytest.raises(bench.BenchError):
+        bench.read_figures(LOG + line + "\n", ("gain_db",))
+
+
+def test_deck_gets_header_and_cells_after_its_title(tmp_path):
+    deck = tmp_path / "x.sp"
+    deck.write_text("* x: title\n.include $ROOT/spice/zh_int1.spice\n.end\n")
+    text = bench.compose_deck(deck, "/h/header.spice", "/h/cells.spice").splitlines()
+    assert text[:3] == ["* x: title", ".include /h/header.spice", ".include /h/cells.spice"]
+    assert text[3] == f".include {ROOT}/spice/zh_int1.spice"
