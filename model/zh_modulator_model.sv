@@ -40,8 +40,8 @@ module zh_modulator_model #(
         return value;
     endfunction
 
-    // Box-Muller on two 31-bit uniforms from $random, which is the same
-    // sequence on every simulator for a given seed
+    // Box-Muller on two 31-bit uniforms from $random, so a seed always
+    // gives the same noise sequence
     function automatic real gaussian();
         real u1, u2;
         u1 = (($random(seed_state) & 32'h7fff_ffff) + 1.0) / 2147483649.0;
