@@ -1,12 +1,10 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from tools import decks as bench
+
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
 
 LOG = """Note: Starting dynamic gmin stepping
 Warning: singular matrix:  check node xint1.xota.zn
@@ -36,6 +34,7 @@ def test_garbled_figure_fails():
     "Error: no such vector ugf1",
     "doAnalyses: TRAN:  Timestep too small; time = 2.00028e-05",
     "tran simulation(s) aborted",
+    "run stopped at 0.000473129 s",
 ])
 def test_simulator_failure_fails(line):
     with pytest.raises(bench.BenchError):

@@ -1,0 +1,90 @@
+"""Runs the project's ngspice decks inside a command bench, with signoff's header and cells."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from tools import model
+
+ROOT = Path(__file__).resolve().parents[1]
+OSR = 128
+
+# The ota1 bench holds the int1 outputs at 0.85 V and 0.35 V for its swing gain,
+# so the model clips both integrators there (0.5 V differential) and claims no
+# gain beyond the swing that a bench has shown.
+SWING_V = 0.5
+
+BLOCK_DECKS = {
+    "ota1": ("gain_db", "gain_swing_db"),
+    "ota2": ("gain_db",),
+    "cds_offset": ("offset_mv",),
+    "noise": ("input_uvrms",),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# ngspice reports a recovered operating point as a warning, which is not a failure
+ERROR = re.compile(r"^\s*error\b|timestep too small|aborted|^run stopped", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def compose_deck(deck, header, netlist):
+    """The deck with the corner's header and cells after its title line, as signoff runs it."""
+    lines = Path(deck).read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def read_figures(text, required):
+    """Figures printed as 'name = value'; an ngspice error or a missing figure fails."""
+    figures = {}
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise BenchError(line.strip())
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [key for key in required if key not in figures or not math.isfinite(figures[key])]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)}")
+    return figures
+
+
+def run_deck(name, required, header, netlist, folder):
+    """Runs benches/NAME.sp in folder and returns its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(compose_deck(ROOT / "benches" / f"{name}.sp", header, netlist))
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"{name}: ngspice exit status {status} (see {log})")
+    try:
+        return read_figures(log.read_text(errors="replace"), required)
+    except BenchError as failure:
+        raise BenchError(f"{name}: {failure} (see {log})") from None
+
+
+def corner_parameters(header, netlist, folder, seed=1, report=print):
+    """Model parameters of one corner from the ota1, ota2, cds_offset and noise decks."""
+    figures = {}
+    for name, required in BLOCK_DECKS.items():
+        figures[name] = run_deck(name, required, header, netlist, Path(folder) / name)
+        report(f"{name}: " + ", ".join(f"{key} {figures[name][key]:.6g}" for key in required))
+
+    # int1 runs up to the swing of the gain_swing case, so it takes the lower gain
+    gain1_db = min(figures["ota1"]["gain_db"], figures["ota1"]["gain_swing_db"])
+    gain2_db = figures["ota2"]["gain_db"]
+    offset_v = figures["cds_offset"]["offset_mv"] * 1e-3
+    noise_v = figures["noise"]["input_uvrms"] * 1e-6 * math.sqrt(OSR)
+    parameters = model.loop_parameters(gain1_db, gain2_db, model.integrator_capacitors(),
+                                       offset_v=offset_v, noise_v_rms=noise_v,
+                                       y1_clip=SWING_V, y2_clip=SWING_V, seed=seed)
+    summary = {"gain1_db": gain1_db, "gain2_db": gain2_db, "offset_mv": offset_v * 1e3,
+               "noise_sample_uvrms": noise_v * 1e6}
+    return parameters, summary
