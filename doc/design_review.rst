@@ -61,7 +61,9 @@ the pending entry that stands for it.
      - medium
      - An SNDR line in the budget: about 82 dB with 10.5 uVrms. The 84 dB stretch
        needs about 8 uVrms and larger capacitors.
-     - pending row zap_hush:spec:sndr_peak (the model is not built yet)
+     - model bench (row sndr_peak): 80.3, 81.1 and 80.1 dB at typical, slow and
+       fast, real-number model with each corner's figures from the extracted
+       zh_ota. The 84 dB stretch row is missed (noise estimate 13 to 15 uVrms)
    * - 6
      - The model was to use the bandpass paper's integrator, which is delaying. A
        delaying int1 with b2 = 0.25 has no stable linear operating point, so the
@@ -70,8 +72,9 @@ the pending entry that stands for it.
      - int1 is non-delaying and int2 delaying in the model, each with pole and
        gain from the paper's equations (4) to (7). The model bench prints the y1
        and y2 ranges. tools/loop.py runs the plan's equations with this ordering.
-     - tests/test_loop.py; pending rows zap_hush:spec:sndr_peak and
-       zap_hush:spec:model_agreement
+     - tests/test_model.py (the ideal model equals tools/loop.py bit for bit),
+       model bench (printed y1 and y2 ranges), agreement bench (row
+       model_agreement, with the y1 and y2 of both runs at the decisions)
    * - 7
      - Gaps of 50 and 20 ns and two 10 ns early phases from standard-cell delays
        need about 200 delay cells, which puts the 256-cycle run at 25 to 150
@@ -92,7 +95,8 @@ the pending entry that stands for it.
        decision taken while reset was asserted, so no metastable decision reaches a
        DAC.
      - modulator bench (rows conversion_typ, conversion, integrator_headroom and
-       the printed dac_overlap_ns), dac_logic bench
+       dac_overlap), dac_logic bench, agreement bench (the model counts the same
+       window from the same cleared state, row model_agreement)
    * - 9
      - The start-up rows could not see a start-up branch that never switches off.
        At fast and hot the core's long-channel NMOS gate sits near 0.1 to 0.2 V, a
@@ -111,7 +115,10 @@ the pending entry that stands for it.
      - zh_sinc3 keeps 23-bit arithmetic and saturates +2^21 to +2,097,151. Its
        bench gets at least 384 consecutive ones, then zeros, checked against an
        unwrapped integer reference.
-     - pending entry zap_hush-decimator (the decimator is not built yet)
+     - decimator bench (rows decimator_bench, decimator_bench_compared): 640
+       ones then 640 zeros off the word grid, a saturated +2,097,151 word and a
+       -2^21 word seen, 0 failures in 402 words on the model's bitstream. The
+       planted slip tests/faults/zh_sinc3_short_register.patch gives 99 failures
    * - 11
      - Drawn with its routing tracks in alphabetical order, zh_ota ran XP beside
        XN (80 fF) and OUTP beside OUTN (58 fF), and the OTA1 phase margin at

@@ -75,3 +75,32 @@ def test_offset_samples_count_stopped_runs(tmp_path):
                                               ([-170.0, 175.0, 160.0], [-170.0, -185.0, -200.0])])
 def test_phase_unwrapped_both_ways(values, expected):
     assert plots.unwrap_degrees(values) == pytest.approx(expected)
+
+
+def test_reads_sweep(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("level_dbfs sndr_db\n-60 20.5\n-3 80.1\n")
+    assert plots.read_sweep(path) == [(-60.0, 20.5), (-3.0, 80.1)]
+
+
+@pytest.mark.parametrize("text", ["", "level_dbfs sndr_db\n", "level sndr\n-3 80\n",
+                                  "level_dbfs sndr_db\n-3\n", "level_dbfs sndr_db\n-3 8o\n"])
+def test_garbled_sweep_fails(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plots.read_sweep(path)
+
+
+def test_bits_map_to_decisions(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("1101\n")
+    assert plots.read_bits(path) == [1, 1, -1, 1]
+
+
+@pytest.mark.parametrize("text", ["", "\n", "1102\n", "1 0\n"])
+def test_garbled_bits_fail(tmp_path, text):
+    path = tmp_path / "bits.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plots.read_bits(path)

@@ -2,6 +2,7 @@
 """Datasheet plots from the files that a sign-off run leaves in its run folders."""
 
 import argparse
+import math
 import pathlib
 
 import matplotlib
@@ -155,6 +156,66 @@ def offset_samples(folder):
     return values, stopped
 
 
+def read_sweep(path):
+    """(level in dBFS, SNDR in dB) rows of the model bench's sweep.txt."""
+    lines = pathlib.Path(path).read_text().split("\n")
+    if not lines or lines[0].split() != ["level_dbfs", "sndr_db"]:
+        raise ValueError(f"{path}: not a sweep file")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            level, value = (float(field) for field in line.split())
+        except ValueError:
+            raise ValueError(f"{path}:{number}: garbled line {line!r}") from None
+        rows.append((level, value))
+    if not rows:
+        raise ValueError(f"{path}: no levels")
+    return rows
+
+
+def read_bits(path):
+    text = pathlib.Path(path).read_text().strip()
+    if not text or set(text) - {"0", "1"}:
+        raise ValueError(f"{path}: not a bitstream")
+    return [2 * int(bit) - 1 for bit in text]
+
+
+def plot_sweep(curves, out):
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    for label, rows in curves:
+        axes.plot([r[0] for r in rows], [r[1] for r in rows], marker="o", markersize=3, label=label)
+    axes.axhline(78, color="k", linewidth=0.8, linestyle="--", label="limit, 78 dB")
+    axes.set_xlabel("input (dBFS)")
+    axes.set_ylabel("SNDR in 1 kHz (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def plot_spectra(records, out, sample_rate=256e3):
+    from tools import spectrum
+
+    figure, axes = plt.subplots(figsize=(7, 3.8))
+    for label, bits in records:
+        power = spectrum.power_spectrum(bits)
+        frequency = [index * sample_rate / len(bits) for index in range(len(power))]
+        axes.semilogx(frequency[1:], [10 * math.log10(value + 1e-30) for value in power[1:]],
+                      linewidth=0.6, label=label)
+    axes.axvline(1e3, color="k", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power per bin (dB, BS as +-1)")
+    axes.set_ylim(-200, 0)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="sign-off output folder, e.g. build/signoff/zap_hush")
@@ -190,6 +251,13 @@ def main(argv=None):
             raise ValueError(f"no offset samples at {corner}")
         groups.append((f"{CORNER_LABELS[corner]}, {len(values)} samples ({stopped} stopped)", values))
     plot_offsets(groups, out / "cds_offset.png")
+
+    # the model's SNDR against level, and its spectra at typical
+    plot_sweep([(label, read_sweep(run / "model" / corner / "sweep.txt"))
+                for corner, label in CORNER_LABELS.items()], out / "model_sndr.png")
+    typical = run / "model" / "typ_1p20V_27C"
+    plot_spectra([("peak level", read_bits(typical / "bits_peak.txt")),
+                  ("-6 dBFS", read_bits(typical / "bits_6dbfs.txt"))], out / "model_spectrum.png")
     return 0
 
 

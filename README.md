@@ -96,8 +96,21 @@ schematic design (doc/plots/modulator_typ.png).
 
 ![modulator at typical](doc/plots/modulator_typ.png)
 
-The model and the decimator are not built yet. They stand in signoff/pending
-with every row that they bear.
+The real-number model (model/zh_modulator_model.sv) runs the loop equations
+in Icarus with each corner's op-amp gains, CDS residue and noise estimate,
+taken from the ota1, ota2, cds_offset and noise decks on the extracted zh_ota
+(model bench). Its peak SNDR in the 1 kHz band clears the 78 dB limit at every
+corner (table above). The 84 dB stretch is missed, because the input noise is
+13 to 15 uVrms, and a noiseless run of the same model reaches about 84.7 dB.
+The agreement bench runs the transistor modulator and the model on the same
++0.2 V input over the same counted window and compares the bitstream means.
+
+The decimator zh_sinc3 (rtl/zh_sinc3.sv) is a sinc3 filter by 128 with 23-bit
+arithmetic. Its self-checking testbench compares every word with an integer
+reference on the model's bitstream, including a forced run of ones and zeros
+that saturates it, and its reset test runs in Icarus. flow/run.sh places and
+routes it with OpenROAD-flow-scripts and times it at the slow and fast Liberty
+corners with a 5% derate.
 
 ## Running it
 
@@ -111,6 +124,9 @@ make demo     # whole modulator at typical; prints bitstream_mean and the other 
 make test     # the project's own tests (pytest)
 make layout   # draws zh_ota with Magic into build/layout and renders its plot
 make crossings   # the block benches at the other corner pairings, outside CI
+make rtl-test # decimator testbenches in Icarus (part of make test)
+make flow     # zh_sinc3 through OpenROAD into build/flow, about 3 minutes of CPU
+make gl-test  # decimator testbenches on the routed netlist of the last flow run
 ```
 
 `make demo` netlists the leaf cells from xschem into build/ and runs the
@@ -155,9 +171,12 @@ so the modulator bench has `minutes = 60`.
 |---|---|
 | xschem | leaf cells and symbols |
 | spice | zh_int1, zh_int2 and zh_modulator |
-| benches | ngspice decks, one per figure family |
+| benches | ngspice decks, one per figure family, and the scripts of the command benches (model, agreement, decimator) |
 | signoff | configurations (zap_hush, zh_ota), locked limits (copied unchanged), configuration parts by block family, pending list; crossings/ holds the corner crossings, outside CI |
 | layout | Magic Tcl script of zh_ota, its EXTBlock fix-up and its plot |
-| tools | loop equations, plots, datasheet tables |
+| model, tb | real-number model of the modulator, decimator testbenches and the model's Icarus testbench |
+| rtl | zh_sinc3 |
+| flow | OpenROAD flow configuration and script of zh_sinc3 |
+| tools | loop equations, model runner, spectrum and SNDR, deck runner of the command benches, plots, datasheet tables |
 | tests | tests of the tools; tests/faults holds the planted faults |
 | doc | datasheet, design review, design failures, plots |

@@ -10,6 +10,16 @@ cap_cmim capacitors and rppd resistors. zh_ota is drawn (layout/zh_ota.tcl),
 and every bench that contains it simulates its extracted netlist. The other
 blocks are simulated from their schematics with estimated wire loads.
 
+```
+             VREFP VREFN VCM
+INP ─┬─10k─►┌──────────┐ y1 ┌──────────┐ y2 ┌───────────────┐ DP/DN,Q ┌──────────────┐  BS  ┌──────────┐
+INN ─┴─10k─►│ zh_int1  ├───►│ zh_int2  ├───►│ zh_comparator ├────────►│ zh_dac_logic ├─────►│ zh_sinc3 ├─► DATA[21:0], VALID
+            │ CDS, OTA1│    │ OTA2     │    │ StrongARM + SR│         │ reset, FRC,  │      └──────────┘
+            └────▲─────┘    └────▲─────┘    └───────▲───────┘         │ DAC selects  │
+                 └─ S1P/S1N (phi2) ─┴─ S2P/S2N (phi1) ─────────────────┘──────────────┘
+CLK ──► zh_clockgen ──► P1 P1E P2 P2E STROBE (and complements)     zh_bias ──► IB1 (OTA1), IB2 (OTA2)
+```
+
 ## Ports
 
 | port | direction | description |
@@ -21,6 +31,16 @@ blocks are simulated from their schematics with estimated wire loads.
 | CLK | input | 256 kHz, 50% duty; phi1 while high |
 | RSTN | input | active low; clears both integrators and forces d = -1 |
 | BS | output | bitstream, 1 means d = +1; changes just after phi1 ends |
+
+The decimator zh_sinc3 is a separate logic block on the same CLK.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | CLK, 256 kHz |
+| rst_n | input | active low, asynchronous |
+| bs | input | bitstream, 1 means +1, taken on the rising CLK edge |
+| data[21:0] | output | two's complement word, 2 kHz |
+| valid | output | high for one clk cycle every 128 cycles |
 
 ## Operation
 
@@ -36,6 +56,14 @@ end of the phi1 in which the synchronised reset ends.
 | phi1 | OTA1 in unity feedback, Cs1 samples the input against the op-amp input, Ci1 parked | Cs2 and Cd2 transfer into Ci2 | reset |
 | phi2 | Cs1 moves to VREFP or VREFN once decided, Ci1 back on the output | Cs2 samples y1, Cd2 samples VCM | decides on y2, then holds |
 
+zh_clockgen derives both phases from CLK with a cross-coupled NAND pair and
+capacitor delays. The gaps between the phases are 3.8 ns at typical, 6.9 ns at
+slow and 2.5 ns at fast, and the early phases that open the switches at the
+op-amp inputs lead the others by 2.0, 3.7 and 1.3 ns (clockgen bench,
+schematic). STROBE rises 0.39 to 0.68 ns after P1 falls, and the comparator
+decides a 1 mV input within 1.9 ns at slow, so the int1 DAC is connected early
+in phi2. BS changes once a cycle, just after P1 falls.
+
 | capacitor (per side) | value | made of |
 |---|---|---|
 | Cs1 | 3 pF | one 44.65 um MIM square |
@@ -48,7 +76,7 @@ end of the phi1 in which the synchronised reset ends.
 |---|---|---|
 | zh_switch_s | 3u/6u transmission gate | worst on-resistance 1.50 / 13.5 / 0.57 kohm (switches) |
 | zh_switch_l | 8u/16u transmission gate, inside the OTA1 loop | 0.54 / 4.44 / 0.21 kohm (switches) |
-| zh_bias | beta-multiplier, 113 kohm rppd, start-up with current sensor | IB1 1.99 / 1.49 / 2.00 uA, 4.0 / 3.0 / 4.0 uA supply (bias_startup) |
+| zh_bias | beta-multiplier, 113 kohm rppd, start-up with current sensor | IB1 1.99 / 1.49 / 2.72 uA at the corner's own supply and temperature (bias_startup) |
 | zh_ota | folded cascode, PMOS common-source output with class-AB sinks (gates coupled to the first stage by 1 pF, held at IB by 50 kohm rhigh), 3 pF Miller, SC CMFB; drawn, 125.9 x 192.0 um | see the results table (ota1, ota2, int1_headroom, cmfb; extracted layout, bias from zh_bias) |
 | zh_comparator | StrongARM latch, NOR SR latch | decides 1 mV in 0.86 / 1.88 / 0.65 ns (comparator) |
 | zh_clockgen | cross-coupled NAND with capacitor delays | non-overlap 3.8 / 6.9 / 2.5 ns, early lead 2.0 / 3.7 / 1.3 ns (clockgen) |
@@ -72,6 +100,61 @@ band. It is an estimate, because ngspice has no periodic noise analysis. At
 typical it gives 116 uVrms a sample in phi1 and 92 uVrms in phi2, and 13.1 uVrms
 in the band. The plan's budget was 10.5 uVrms. The 12 uVrms stretch goal is
 missed at typical and fast.
+
+## Real-number model
+
+The model runs one update of each integrator a CLK cycle, in the order of the
+circuit. In phi1, int2 takes y1 and the held decision. The comparator decides
+on y2 when phi1 ends, and in phi2 int1 takes the input less the new decision.
+With x, y1 and y2 as differential volts and VREF = VREFP - VREFN = 0.4 V:
+
+| step | equation |
+|---|---|
+| int2 (phi1, delaying) | y2[n+1] = p2 y2[n] + g2 (c2 y1[n] - b2 d[n] VREF) |
+| decision (end of phi1) | d[n] = +1 if y2 > 0, else -1; BS = 1 for +1 |
+| int1 (phi2, non-delaying) | y1[n] = p1 y1[n-1] + g1 a1 (x[n] + Vos + e[n] - d[n] VREF) |
+
+Both outputs clip at +-0.5 V differential, the swing at which the ota1 bench
+measures gain. Reset clears y1 and y2 and holds d = -1, so the first decision
+after release sees y2 = +b2 VREF and gives +1, as in the circuit.
+
+The pole and gain follow "A Six-Order Wideband Bandpass Sigma-Delta
+Modulator", Section IV, equations (3) to (7). With r = fA/(1 + fA), p = r2/r1
+and g = r2, where f2 = Ci/(Ci + Cs + Cp) in the transfer phase and
+f1 = Ci/(Ci + Cp) in the hold phase. In int1, Ci1 floats in phi1 and keeps its
+charge, so f1 = 1 there. At 88 dB, 1 - p1 is about 2e-5. A of int1 is the lower
+of the ota1 gain_db and gain_swing_db, and A of int2 is the ota2 gain_db. Vos
+is the signed CDS residue of the cds_offset deck, and e[n] is a seeded Gaussian
+sequence with sigma = input_uvrms x sqrt(128), so that its in-band share equals
+the noise estimate. The model bench runs those four decks at each corner on the
+extracted zh_ota and then sweeps the model from -60 to 0 dBFS.
+
+SNDR uses a 4-term Blackman-Harris window over 2^17 decisions with a 250 Hz
+coherent tone. The signal is +-5 bins, bins 0 to 5 around DC are left out, and
+harmonics count as noise. Single records scatter by about +-0.5 dB between
+noise seeds. The loop hardly depends on op-amp gain: with the same noise the
+peak holds near 79.5 dB down to 40 dB of gain and falls under 78 dB only near
+30 dB. The planted slip tests/faults/zh_ota_gain.patch (the PMOS cascode gates
+tied to VSS, in schematic and layout alike) lowers the OTA1 swing gain to 56.9
+to 57.8 dB, which the ota1_gain_swing row catches at every corner, and moves
+the model's peak SNDR at typical only from 80.35 to 80.08 dB with the same
+seeds (model bench, `signoff sim`, with and without the patch).
+
+## Decimator
+
+zh_sinc3 takes BS on the rising CLK edge as +1 or -1. Three 23-bit integrators
+run at 256 kHz, and every 128th cycle three combs give a 22-bit word at 2 kHz
+with VALID high for one cycle. Full scale is +-2^21. A run of ones would give
++2^21, which saturates to +2,097,151 instead of wrapping to negative full
+scale. The first three words after reset are partial. RSTN clears every
+register asynchronously and must be released away from the rising edge.
+
+The self-checking testbench decimates the model's bitstream and compares every
+word with a plain integer sinc3 sum of the same bits, including 640 ones then
+640 zeros. The flow places and routes the block with the kit's stock
+OpenROAD-flow-scripts on sg13g2_stdcell (240 x 240 um die, about 20,800 um2 of
+cells, 168 flip-flops) and times it at the slow and fast Liberty corners with a
+5% derate.
 
 ## Results
 
@@ -119,4 +202,42 @@ missed at typical and fast.
 | switch_ron_loop | at most 5 kohm | 0.5373 | 4.439 | 0.2115 |
 <!-- end of results -->
 
+## Curves
+
+The plots are made by tools/plots.py from the run folders of the sign-off run
+named above the results table.
+
+![OTA1 loop gain and phase](plots/ota1_loop.png)
+
+OTA1 loop gain and phase in phi1 and phi2 at each corner (ota1 bench, extracted
+zh_ota). The bench's DC holds shape the loop below about 1 kHz, so the plot
+starts there.
+
+![bias start-up](plots/bias_startup.png)
+
+zh_bias start-up from the 10 us VDD ramp at each corner (bias_startup bench,
+schematic).
+
+![offset histogram](plots/cds_offset.png)
+
+Input-referred offset of the 40 mismatch samples at typical and at slow
+(cds_offset bench, extracted zh_ota). Samples whose run stopped with
+'timestep too small' are counted in the legend and have no value.
+
+![model SNDR](plots/model_sndr.png)
+
+Peak SNDR in 1 kHz against input level at each corner (model bench).
+
+![model spectrum](plots/model_spectrum.png)
+
+Bitstream spectrum of the model at typical at its peak level and at -6 dBFS
+(model bench).
+
 ![modulator at typical](plots/modulator_typ.png)
+
+The first 64 counted cycles of the whole modulator at typical on +0.2 V
+(modulator bench, extracted zh_ota).
+
+![zh_ota layout](plots/zh_ota_layout.png)
+
+zh_ota with its CMFB, 125.9 x 192.0 um (layout/zh_ota.tcl).
