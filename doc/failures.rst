@@ -435,3 +435,19 @@ declaration and the assignment are now separate.
 **Testbench waiting forever.** When a broken decimator never asserted valid,
 the testbench waited for its words without end. The wait now ends after a fixed
 number of cycles, and missing words count as failures.
+
+Model and its benches
+---------------------
+
+**First gain slip too weak.** Tying the NMOS cascode gates of zh_ota to VDD
+lowered the OTA1 swing gain only to 66.9 dB at typical and 64.4 dB at slow, so
+ota1_gain_swing still passed. The output node keeps the high drain resistance
+of the long 2u/2u sink. The planted slip now ties the PMOS cascode gates to
+VSS. Without them the input pair and the folding sources load the node, and
+the gain falls to about 57 dB at every corner.
+
+**Recovered operating point taken for a failure.** At fast the noise deck logs
+"Warning: singular matrix" at the zh_ota node zn while gmin stepping fails, and
+source stepping then completes. The first model bench treated the warning as a
+failed deck. It now fails only on error lines, 'timestep too small', an
+aborted analysis, a non-zero exit or a missing figure.

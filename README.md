@@ -86,13 +86,13 @@ process, supply, temperature and passives.
 <!-- end of results -->
 
 A row that is missing above, or holds a dash where it should run, has no
-value at that corner. The whole-modulator run stops with 'timestep too small'
-before its counted window ends (at 283.7 us at slow and 31.7 us at fast with
-the extracted zh_ota). doc/failures.rst traces this to a numerical failure of
-the simulator with the kit's compiled models, and signoff/pending lists the
-rows with that reason. The last whole runs that completed gave a bitstream mean
-of 0.500 at typical and fast. The plot shows the typical run of the earlier
-schematic design (doc/plots/modulator_typ.png).
+value at that corner. The whole-modulator run completes at typical and fast,
+but at slow it stops with 'timestep too small' before its counted window ends
+(at 473.1 us in the sign-off run of the commit before the model and the
+decimator). doc/failures.rst traces this to a numerical failure of the
+simulator with the kit's compiled models, and signoff/pending lists the rows
+with that reason. At slow the block benches stand in. The plot shows the first
+64 counted cycles of the typical run.
 
 ![modulator at typical](doc/plots/modulator_typ.png)
 
