@@ -28,11 +28,13 @@ transfer is (1 - z^-1)^2. int1 is non-delaying and int2 delaying.
 zh_ota, the first op-amp with its SC CMFB, is drawn in layout/zh_ota.tcl and
 passes DRC and LVS in its own configuration, signoff/zh_ota.toml. Every bench
 that contains zh_ota (ota1, ota2, sampling, cds_offset, noise, cmfb,
-int1_headroom, modulator and zh_ota_gain) simulates its capacitance-only
-extracted netlist, so those figures come from the extracted layout. All other
-cells are simulated from their schematics with estimated wire loads. The table
-comes from the sign-off run `signoff run signoff/zap_hush.toml` of `.ci/run`
-on a clean clone, named below it, at the corners typical (tt, 1.2 V, 27 C),
+int1_headroom, modulator, zh_ota_gain and the decks that the model and
+agreement benches run) simulates its capacitance-only extracted netlist, so
+those figures come from the extracted layout. All other cells are simulated
+from their schematics with estimated wire loads. The view column says which
+(model, schematic, extracted, RTL or routed). The table comes from the
+sign-off run `signoff run signoff/zap_hush.toml` of `.ci/run` on a clean
+clone, named at its head, at the corners typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives
 bcs). Each cell is the worst value at that corner, over mismatch samples and
 supply and temperature ends where the row has them. doc/datasheet.md describes
