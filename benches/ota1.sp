@@ -61,9 +61,18 @@ xci1n sumn ci1n cap_cmim w=63.25e-6 l=63.25e-6 m=1
 xci1gp ci1p outn s2 s2b vdd vss zh_switch_l
 xci1gn ci1n outp s2 s2b vdd vss zh_switch_l
 
+* Ci1 floats in phi1 and keeps its charge. 1 Gohm to the output it joins in phi2 sets that
+* charge, so the plate has a defined voltage in the operating point.
+rci1p ci1p outn 1e9
+rci1n ci1n outp 1e9
+
 * int2 sampling capacitors
+* The y1 plates go to VCM in phi1 through a gate, as in zh_int2. Left floating behind the
+* open phi2 gate, they made the operating point fail under mismatch at slow.
 xcs2gp outp cs2p s2 s2b vdd vss zh_switch_s
 xcs2gn outn cs2n s2 s2b vdd vss zh_switch_s
+xcs2cp cs2p vcm s1 s1b vdd vss zh_switch_s
+xcs2cn cs2n vcm s1 s1b vdd vss zh_switch_s
 xcs2p cs2p cs2vp cap_cmim w=18.26e-6 l=18.26e-6 m=1
 xcs2n cs2n cs2vn cap_cmim w=18.26e-6 l=18.26e-6 m=1
 xcs2vp cs2vp vcm hi lo vdd vss zh_switch_s
@@ -91,7 +100,7 @@ xph1 hi lo lo hi cmd1 vdd vss hi lo int1_phase
 xph2 lo hi hi lo cmd2 vdd vss hi lo int1_phase
 xph3 lo hi hi lo 0 vdd vss hi lo int1_phase swing=0.25
 
-* start Newton near the balanced point; a failed operating point falls back to a transient one
+* start Newton near the balanced point
 .nodeset v(xph1.outp)=0.6 v(xph1.outn)=0.6 v(xph2.outp)=0.6 v(xph2.outn)=0.6 v(xph3.outp)=0.85 v(xph3.outn)=0.35
 .nodeset v(xph1.sump)=0.6 v(xph1.sumn)=0.6 v(xph2.sump)=0.6 v(xph2.sumn)=0.6 v(xph3.sump)=0.6 v(xph3.sumn)=0.6
 .nodeset v(xph1.xota.xp)={vsupply-0.45} v(xph1.xota.xn)={vsupply-0.45} v(xph2.xota.xp)={vsupply-0.45}
@@ -99,16 +108,33 @@ xph3 lo hi hi lo 0 vdd vss hi lo int1_phase swing=0.25
 
 .control
 set num_threads=1
+
+* Gmin steps of 3 instead of 10, because with 10 two of 40 mismatch samples at slow
+* failed their operating point.
+option gminfactor=3
+
 save xph1.ainp xph1.ainn xph1.jp xph1.jn xph1.outp xph1.outn
 + xph2.ainp xph2.ainn xph2.jp xph2.jn xph2.outp xph2.outn
 + xph3.ainp xph3.ainn xph3.outp xph3.outn
 + v.xph1.vinjp#branch v.xph1.vinjn#branch v.xph1.vretp#branch v.xph1.vretn#branch
 + v.xph2.vinjp#branch v.xph2.vinjn#branch v.xph2.vretp#branch v.xph2.vretn#branch
 + vcmt1#branch vcmt2#branch v.xph1.vdda#branch v.xph1.vddb#branch
++ xph1.hold xph2.hold xph3.hold xph1.xota.cmc xph2.xota.cmc xph3.xota.cmc
 
 op
 let idd_ua = -i(v.xph1.vdda)*1e6
 let bias_idd_ua = -i(v.xph1.vddb)*1e6
+
+* CMC must sit on its charge law in every copy. Leakage through the 100 Mohm hold
+* leaves about 4 mV at fast, and a transient fallback leaves hundreds of mV.
+let law1 = abs(v(xph1.hold) - v(xph1.xota.cmc))
+let law2 = abs(v(xph2.hold) - v(xph2.xota.cmc))
+let law3 = abs(v(xph3.hold) - v(xph3.xota.cmc))
+let law_mv = max(law1, max(law2, law3))*1e3
+if law_mv gt 20
+  echo "operating point off the CMFB charge law by $&law_mv mV"
+  quit 1
+end
 
 * differential loop, voltage then current injection
 ac dec 40 1 100Meg
