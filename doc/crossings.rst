@@ -77,12 +77,15 @@ The headroom bench gives 0.2111 V at ff_1p08V_70C, 0.3407 V at ss_1p32V_0C and
 Failures
 --------
 
-ota1 at ss_1p32V_0C gives no figures. The Newton operating point fails, and the
-transient operating point that ngspice falls back on cannot charge the 1 F
-filter of the bench's common-mode hold or the 1 F capacitor of its CM loop
-probe, so it settles with CMC near 0 V, both outputs near VDD and no loop gain.
-The same happens in every mismatch sample at slow (signoff/pending,
-ota1-mismatch).
+ota1 at ss_1p32V_0C gave no figures in the run below. The Newton operating
+point failed, and the transient operating point that ngspice falls back on
+could not charge the 1 F filter of the bench's common-mode hold or the 1 F
+capacitor of its CM loop probe. The cause was in the bench (doc/failures.rst,
+ota1 bench under mismatch). Since that repair the case gives gain_db 91.98,
+pm_deg 84.28 and cm_pm_deg 71.38 (`signoff sim` of the ota1 bench at
+ss_1p32V_0C alone, extracted zh_ota), and every sample of a 40-sample mismatch
+run there has figures. The table above still shows the earlier run, because
+``make crossings`` was not rerun.
 
 dac_logic stopped with 'timestep too small' at ss_1p08V_0C_bcs in the earlier
 run with the kit's flip-flops. With the flip-flops of our own it runs at all

@@ -405,7 +405,21 @@ with `set ngdebug`, gmin stepping fails on NaN at the gate node of zh_bias, and
 nodesets for the bias and op-amp nodes taken from the nominal operating point
 did not change that. Without the 1 F filter of the CMFB hold the transient
 fallback still ended with CMC at -0.03 V, because the 1 F capacitor of the CM
-loop probe holds CMC at its starting value. Open.
+loop probe holds CMC at its starting value.
+
+The cause was in the bench. In the phi1 copy the y1 plates of Cs2 sat between
+the open phi2 gate and the capacitor with no DC path, so only leakage set their
+voltage. Stepping gshunt down from 1e-10 moved them from 0.007 V to 0.47 V, and
+Newton failed below 3e-13. zh_int2 connects these plates to VCM in phi1, and
+the bench now does the same through a zh_switch_s gate. The parked Ci1 plates
+are held through 1 Gohm to the output that they join in phi2. With both
+changes, 2 of 40 samples at slow still failed in gmin stepping. Gmin steps of
+3 instead of 10 (`option gminfactor=3`) let every sample converge at slow, at
+the ss, 1.32 V, 0 C crossing and at typical, and the nominal phase margins
+moved by at most 0.04 degrees. The options gminsteps, srcsteps, noopiter, itl1
+and nodedamping did not help on their own. The deck now stops when CMC is more
+than 20 mV off its charge law. A true operating point leaves at most 4 mV (at
+fast), and the transient fallback about 0.7 V.
 
 **Bitstream samples past the run.** A failed measure in the sampling loop of
 the modulator deck left its value undefined, and the decision then read as -1.

@@ -91,6 +91,26 @@ The cds_offset deck drives the phases from zh_clockgen and the DAC selects
 from zh_dac_logic. A copy of it with +1 mV of DC added at the input, run
 outside sign-off on mismatch sample 1 at fast, read 1.015 mV.
 
+## Mismatch
+
+The cds_offset row is judged over 40 mismatch samples at typical and at slow in
+every sign-off run. Two more blocks were run once with 40 samples (fixed seeds,
+`signoff sim --samples 40`, extracted zh_ota). The rows judge their nominal
+runs.
+
+| bench, corner | samples with figures | worst of the samples |
+|---|---|---|
+| ota1, slow | 40 of 40 | gain_db 88.69, gain_swing_db 87.00 dB, pm_deg 80.82, cm_pm_deg 72.31 deg |
+| ota1, ss 1.32 V 0 C crossing | 40 of 40 | gain_db 91.45, gain_swing_db 90.87 dB, pm_deg 81.75, cm_pm_deg 70.64 deg |
+| ota1, typical | 40 of 40 | gain_db 88.08, gain_swing_db 87.18 dB, pm_deg 80.18, cm_pm_deg 69.94 deg, idd_ua up to 24.33 uA |
+| comparator, slow (schematic) | 40 of 40 | 37 samples decide wrongly at +-0.5 mV, decision at most 2.00 ns, never both outputs high |
+
+The comparator's offset exceeds 0.5 mV in most samples. Its offset acts at the
+end of the loop, where the noise shaping of two integrators divides it, so it
+is not a figure of the converter. The OTA1 supply current of 24.33 uA in one
+typical sample is above the 22 uA budget, which is judged on the nominal run
+(22.19 uA).
+
 ## Noise
 
 The noise bench holds each phase static, integrates the .noise spectrum of the
