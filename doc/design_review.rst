@@ -181,24 +181,39 @@ The findings and what was done with them:
      - The release of RST races the phase edges; the forced count needs P1 to be
        the CLK-high phase. The release should be swept over a CLK period.
      - must fix
-     - The dac_logic bench runs one release point with real phase timing at
-       each corner and checks the forced decisions; a sweep of the release
-       point has not been run.
-     - dac_logic bench (rows dac_forced_decision, dac_reset_hold); open
+     - The dac_logic bench also releases RSTN at 16 points over one CLK period:
+       2 ns either side of each CLK, P1 and P2 edge, at the rising CLK edge and
+       1 ns after it, and in mid phi1 and mid phi2, each from its own operating
+       point. A point is bad when RST does not fall exactly once within 20 ns
+       after a rising CLK edge and two periods of the release, when a DAC select
+       pair overlaps, or when a decision taken before RST falls is not forced or
+       one taken after it is. The bench also checks that P1 is the CLK-high
+       phase. No point was bad at typical, slow or fast, or at the four corner
+       crossings. With RST taken from the first synchroniser stage (a copy run
+       at typical), all 16 points were bad while the single-release rows still
+       passed.
+     - dac_logic bench (row dac_release_sweep)
    * - R3
      - Local clocks ckn and ckp overlap for one inverter delay, which can race
        the first synchroniser stage into the second at fast, 1.32 V.
      - should fix
      - Not changed. RST falls once at the same instant (13.67 us) at every
        corner in the dac_logic bench, which now also checks that it stays low.
+       In the release sweep RST never fell at the first rising CLK edge after
+       the release, at any corner.
      - dac_logic bench (row dac_reset_hold)
    * - R4
      - A closed slave clears only through its weak keeper, so a short RSTN pulse
        may clear one flip-flop and not another.
      - should fix
-     - Not changed. RSTN is held low for 34 cycles in the modulator; a minimum
-       pulse width is not specified or tested.
-     - open
+     - Not changed. In a short run at slow, RSTN pulses during operation
+       cleared all three flip-flops from 5 ns up (5 to 500 ns were run), in the
+       CLK-low and in the CLK-high phase. Shorter pulses cleared only some. A
+       1 or 2 ns pulse in CLK low set FRC while neither synchroniser stage
+       cleared, which flips the int1 DAC in mid phi2, so RSTN must be free of
+       glitches shorter than 5 ns. RSTN is held low for 34 cycles in the
+       modulator.
+     - short run at slow, outside the benches (two pulse positions)
    * - R5
      - FORCED is taken from a keeper-held storage node that drives two OAI21
        inputs.

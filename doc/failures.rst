@@ -153,6 +153,18 @@ that a failed one voids the run instead of keeping an old value.
 **STROBE too close to P1.** STROBE first rose only 0.11 ns after P1 fell at
 fast. A dlygate4sd3_1 in place of buf_2 gives 0.39 ns.
 
+**Release sweep: crossing count not an integer.** The sweep of the RSTN
+release in the dac_logic bench counts RST's half-supply crossings as the mean
+of the step-to-step changes times the number of steps. At some points this
+came out a hair below 1, so three correct points at typical counted as bad.
+The count is now rounded.
+
+**Release sweep: constants of the first run lost.** Each transient opens a new
+plot, and the vectors measured in the reference run are not visible from it.
+The expressions that used them failed and left the error count at zero. The
+loop defines its constants again and carries the edge times, counts and supply
+in shell variables.
+
 **FRC loaded too early.** Loaded on the falling CLK edge, FRC changed about
 1.5 ns before P1 fell and switched S2N over to S2P at the end of phi1 after
 reset release. FRC is loaded on the falling edge of P1 instead, which samples
