@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Peak SNDR of the real-number model with this corner's op-amp gains, CDS residue and noise."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -31,16 +30,9 @@ def sweep(parameters, folder):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
-    if not header or not netlist:
-        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        return 2
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-
     # block figures at this corner, one ngspice run at a time
     try:
+        header, netlist, workdir, seed = decks.signoff_environment("build/model")
         parameters, summary = decks.corner_parameters(header, netlist, workdir, seed=seed)
     except decks.BenchError as failure:
         print(f"error: {failure}")

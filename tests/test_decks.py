@@ -47,3 +47,39 @@ def test_deck_gets_header_and_cells_after_its_title(tmp_path):
     text = bench.compose_deck(deck, "/h/header.spice", "/h/cells.spice").splitlines()
     assert text[:3] == ["* x: title", ".include /h/header.spice", ".include /h/cells.spice"]
     assert text[3] == f".include {ROOT}/spice/zh_int1.spice"
+
+
+CYCLES_HEADER = "cycle y2_v y1_v bs\n"
+
+
+def test_reads_counted_decisions(tmp_path):
+    path = tmp_path / "cycles.txt"
+    path.write_text(CYCLES_HEADER + "0 0.1 -0.2 1\n1 -0.05 0.1 0\n2 0.02 0.3 1\n")
+    rows = bench.read_cycles(path, cycles=3)
+    assert rows == [(0, 0.1, -0.2, 1), (1, -0.05, 0.1, 0), (2, 0.02, 0.3, 1)]
+
+
+@pytest.mark.parametrize("text", ["", CYCLES_HEADER, CYCLES_HEADER + "0 0.1 -0.2 1\n",
+                                  CYCLES_HEADER + "0 0.1 -0.2 1\n1 0.1 -0.2 2\n",
+                                  CYCLES_HEADER + "0 0.1 -0.2 1\n1 0.1 x 0\n",
+                                  "cycle y1_v y2_v bs\n0 0.1 -0.2 1\n1 0.1 -0.2 0\n"])
+def test_garbled_or_short_cycles_fail(tmp_path, text):
+    path = tmp_path / "cycles.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        bench.read_cycles(path, cycles=2)
+
+
+def test_environment_must_name_header_and_cells(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/h/cells.spice")
+    with pytest.raises(bench.BenchError):
+        bench.signoff_environment("build/x")
+
+
+def test_environment_read(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/h/cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "/h/run")
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert bench.signoff_environment("build/x") == ("/h/header.spice", "/h/cells.spice", Path("/h/run"), 7)

@@ -1,6 +1,7 @@
 """Runs the project's ngspice decks inside a command bench, with signoff's header and cells."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -29,6 +30,39 @@ ERROR = re.compile(r"^\s*error\b|timestep too small|aborted|^run stopped", re.IG
 
 class BenchError(Exception):
     pass
+
+
+def signoff_environment(default_folder):
+    """Header, cells, run folder and seed that signoff gives a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = Path(os.environ.get("SIGNOFF_DIR", default_folder))
+    return header, netlist, folder, int(os.environ.get("SIGNOFF_SEED") or 1)
+
+
+def read_cycles(path, cycles=None):
+    """Counted decisions of a modulator run: (cycle, y2, y1, bit) rows of its cycles.txt."""
+    lines = Path(path).read_text().split("\n")
+    if not lines or lines[0].split() != ["cycle", "y2_v", "y1_v", "bs"]:
+        raise ValueError(f"{path}: not a cycles file")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4 or fields[3] not in ("0", "1"):
+            raise ValueError(f"{path}:{number}: garbled line {line!r}")
+        try:
+            rows.append((int(float(fields[0])), float(fields[1]), float(fields[2]), int(fields[3])))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: garbled line {line!r}") from None
+    if not rows:
+        raise ValueError(f"{path}: no cycles")
+    if cycles is not None and len(rows) != cycles:
+        raise ValueError(f"{path}: {len(rows)} decisions, expected {cycles}")
+    return rows
 
 
 def compose_deck(deck, header, netlist):

@@ -4,31 +4,16 @@
 import argparse
 import math
 import pathlib
+import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-
-def read_cycles(path):
-    rows = []
-    lines = pathlib.Path(path).read_text().split("\n")
-    if not lines or lines[0].split() != ["cycle", "y2_v", "y1_v", "bs"]:
-        raise ValueError(f"{path}: not a cycles file")
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise ValueError(f"{path}:{number}: expected 4 fields, got {line!r}")
-        cycle, y2, y1, bit = int(float(fields[0])), float(fields[1]), float(fields[2]), int(fields[3])
-        if bit not in (0, 1):
-            raise ValueError(f"{path}:{number}: bitstream value {bit}")
-        rows.append((cycle, y2, y1, bit))
-    if not rows:
-        raise ValueError(f"{path}: no cycles")
-    return rows
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from tools import spectrum  # noqa: E402
+from tools.decks import read_cycles  # noqa: E402
 
 
 def plot_cycles(rows, title, out):
@@ -197,8 +182,6 @@ def plot_sweep(curves, out):
 
 
 def plot_spectra(records, out, sample_rate=256e3):
-    from tools import spectrum
-
     figure, axes = plt.subplots(figsize=(7, 3.8))
     for label, bits in records:
         power = spectrum.power_spectrum(bits)
