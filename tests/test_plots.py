@@ -104,3 +104,13 @@ def test_garbled_bits_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         plots.read_bits(path)
+
+
+def test_corner_folder_prefers_the_plain_run(tmp_path):
+    for name in ("typ_1p20V_27C", "typ_1p20V_27C_temp_0_vdd_1.08", "slow_1p08V_0C_temp_0_vdd_1.32",
+                 "slow_1p08V_0C_temp_0_vdd_1.08"):
+        (tmp_path / name).mkdir()
+    assert plots.corner_folder(tmp_path, "typ_1p20V_27C") == tmp_path / "typ_1p20V_27C"
+    assert plots.corner_folder(tmp_path, "slow_1p08V_0C") == tmp_path / "slow_1p08V_0C_temp_0_vdd_1.08"
+    with pytest.raises(ValueError):
+        plots.corner_folder(tmp_path, "fast_1p32V_70C")

@@ -128,6 +128,17 @@ def plot_offsets(groups, out):
 
 
 CORNER_LABELS = {"typ_1p20V_27C": "typical", "slow_1p08V_0C": "slow", "fast_1p32V_70C": "fast"}
+OWN_CONDITIONS = {"typ_1p20V_27C": "temp_27_vdd_1.2", "slow_1p08V_0C": "temp_0_vdd_1.08",
+                  "fast_1p32V_70C": "temp_70_vdd_1.32"}
+
+
+def corner_folder(bench, corner):
+    """A bench's run at the corner's own supply and temperature; benches swept over
+    supply and temperature have no plain corner folder."""
+    for folder in (bench / corner, bench / f"{corner}_{OWN_CONDITIONS[corner]}"):
+        if folder.is_dir():
+            return folder
+    raise ValueError(f"{bench}: no run at {corner}")
 
 
 def offset_samples(folder):
@@ -223,7 +234,7 @@ def main(argv=None):
     plot_loop(curves, out / "ota1_loop.png")
 
     # bias start-up from the 10 us ramp
-    plot_startup([(label, read_wrdata(run / "bias_startup" / corner / "startup_10e-6", 2))
+    plot_startup([(label, read_wrdata(corner_folder(run / "bias_startup", corner) / "startup_10e-6", 2))
                   for corner, label in CORNER_LABELS.items()], out / "bias_startup.png")
 
     # offset of the mismatch samples
