@@ -50,3 +50,27 @@ def test_missing_values_fail(tmp_path):
 def test_unknown_bench_has_no_view():
     with pytest.raises(ValueError):
         datasheet.view({"name": "gain", "figure": "nobench.gain_db"})
+
+
+def write_run(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_rows_left_out_are_read_from_their_runs(tmp_path):
+    row = {"name": "offset", "max": 1, "unit": "mV", "figure": "cds_offset.offset_abs_mv"}
+    write_run(tmp_path / "cds_offset/typ_1p20V_27C_sample_1", "offset_abs_mv = 0.02\n")
+    write_run(tmp_path / "cds_offset/typ_1p20V_27C_sample_2", "run stopped at 2e-05 s\n")
+    write_run(tmp_path / "cds_offset/typ_1p20V_27C_sample_3", "offset_abs_mv = 0.05\noffset_abs_mv = 0.04\n")
+    write_run(tmp_path / "cds_offset/slow_1p08V_0C_sample_1", "timestep too small\n")
+    found = datasheet.run_values(tmp_path, row)
+    assert found == {"typ_1p20V_27C": ([0.02, 0.04], 1), "slow_1p08V_0C": ([], 1)}
+    assert datasheet.table({"offset": row}, {}, tmp_path) == [
+        "| offset | at most 1 mV | 0.04 (1 of 3 runs stopped) | stopped | not run | extracted |"]
+
+
+def test_garbled_run_value_fails(tmp_path):
+    row = {"name": "mean", "min": 0.49, "max": 0.51, "figure": "modulator.bitstream_mean"}
+    write_run(tmp_path / "modulator/typ_1p20V_27C", "bitstream_mean = nan?\n")
+    with pytest.raises(ValueError):
+        datasheet.run_values(tmp_path, row)

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import pathlib
+import re
 import tomllib
 
 CORNERS = ["typ_1p20V_27C", "slow_1p08V_0C", "fast_1p32V_70C"]
@@ -76,13 +77,55 @@ def view(spec):
     return VIEWS[bench]
 
 
-def table(rows, values):
+def run_values(spec_folder, spec):
+    """A row's figure from the run logs of its bench, for rows that the values file leaves out
+    because some runs gave no value: {corner: (values, runs without a value)}."""
+    bench, figure = spec["figure"].split(".", 1)
+    pattern = re.compile(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$")
+    found = {}
+    for corner in CORNERS:
+        runs = [path for path in sorted(pathlib.Path(spec_folder, bench).glob(corner + "*"))
+                if path.name == corner or path.name.startswith(corner + "_sample_")]
+        values, missing = [], 0
+        for run in runs:
+            logs = [log for log in (run / "run.log", run / "command.log") if log.exists()]
+            matches = [pattern.match(line) for log in logs for line in log.read_text(errors="replace").split("\n")]
+            matches = [match for match in matches if match]
+            if not matches:
+                missing += 1
+                continue
+            try:
+                values.append(float(matches[-1].group(1)))
+            except ValueError:
+                raise ValueError(f"{run}: {figure} is not a number: {matches[-1].group(1)!r}") from None
+        if runs:
+            found[corner] = (values, missing)
+    return found
+
+
+def table(rows, values, spec_folder=None):
     lines = []
     for name, spec in rows.items():
+        partial = None
         if name not in values:
-            continue
+            if spec_folder is None:
+                continue
+            partial = run_values(spec_folder, spec)
+            if not partial:
+                continue
         cells = []
         for corner in CORNERS:
+            if partial is not None:
+                found, missing = partial.get(corner, ([], 0))
+                if found and missing:
+                    cells.append(f"{worst(spec, found):.4g} ({missing} of {len(found) + missing} runs stopped)")
+                elif found:
+                    cells.append(f"{worst(spec, found):.4g}")
+                elif missing:
+                    cells.append("stopped")
+                else:
+                    cells.append("-" if corner not in spec.get("corners", CORNERS) else "not run")
+                continue
             found = values[name].get(corner)
             if found:
                 cells.append(f"{worst(spec, found):.4g}")
@@ -102,7 +145,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
     args = parser.parse_args(argv)
 
-    lines = table(load_rows(args.limits), read_values(args.values))
+    lines = table(load_rows(args.limits), read_values(args.values), pathlib.Path(args.values).parent)
     body = (f"Values from {args.run}.\n\n"
             "| row | limit | typical | slow | fast | view |\n|---|---|---|---|---|---|\n" + "\n".join(lines) + "\n")
     for path in map(pathlib.Path, args.into):
