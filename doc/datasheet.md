@@ -108,8 +108,8 @@ runs.
 The comparator's offset exceeds 0.5 mV in most samples. Its offset acts at the
 end of the loop, where the noise shaping of two integrators divides it, so it
 is not a figure of the converter. The OTA1 supply current of 24.33 uA in one
-typical sample is above the 22 uA budget, which is judged on the nominal run
-(22.19 uA).
+typical sample is above the 24 uA of the ota1_supply_current row, which the
+specification's power budget sets for the nominal run (22.19 uA).
 
 ## Noise
 
@@ -117,9 +117,10 @@ The noise bench holds each phase static, integrates the .noise spectrum of the
 voltage across Cs1 over 1 Hz to 10 GHz, weights it below fs/3 by the CDS
 transfer 4 sin^2(pi f / 2 fs), and keeps 1/128 of the sum of both phases in the
 band. It is an estimate, because ngspice has no periodic noise analysis. At
-typical it gives 116 uVrms a sample in phi1 and 92 uVrms in phi2, and 13.1 uVrms
-in the band. The plan's budget was 10.5 uVrms. The 12 uVrms stretch goal is
-missed at typical and fast.
+typical, with zh_ota extracted, it gives about 118 uVrms a sample in phi1 and
+93 uVrms in phi2, and 13.4 uVrms in the band (12.1 at slow, 15.2 at fast). The
+plan's budget was 10.5 uVrms. The 12 uVrms stretch goal is missed at every
+corner.
 
 ## Real-number model
 
