@@ -23,7 +23,6 @@ BLOCK_DECKS = {
     "noise": ("input_uvrms",),
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # ngspice reports a recovered operating point as a warning, which is not a failure
 ERROR = re.compile(r"^\s*error\b|timestep too small|aborted|^run stopped", re.IGNORECASE)
 
@@ -72,18 +71,33 @@ def compose_deck(deck, header, netlist):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
+def last_figure(text, name):
+    """The last value that a log prints as 'name = value', None if it prints none."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
+    matches = [pattern.match(line) for line in text.splitlines()]
+    matches = [match for match in matches if match]
+    if not matches:
+        return None
+    try:
+        return float(matches[-1].group(1))
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {matches[-1].group(1)!r}") from None
+
+
 def read_figures(text, required):
-    """Figures printed as 'name = value'; an ngspice error or a missing figure fails."""
-    figures = {}
+    """The required figures of a log; an ngspice error or a missing or garbled figure fails."""
     for line in text.splitlines():
         if ERROR.search(line):
             raise BenchError(line.strip())
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    missing = [key for key in required if key not in figures or not math.isfinite(figures[key])]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)}")
+    figures = {}
+    for name in required:
+        try:
+            value = last_figure(text, name)
+        except ValueError as failure:
+            raise BenchError(str(failure)) from None
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"no {name}")
+        figures[name] = value
     return figures
 
 

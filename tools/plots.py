@@ -13,7 +13,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from tools import spectrum  # noqa: E402
-from tools.decks import read_cycles  # noqa: E402
+from tools.decks import last_figure, read_cycles  # noqa: E402
+
+
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
 
 
 def plot_cycles(rows, title, out):
@@ -30,9 +36,7 @@ def plot_cycles(rows, title, out):
     bits.set_ylabel("BS")
     bits.set_xlabel("counted cycle")
     bits.set_yticks([0, 1])
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    save(figure, out)
 
 
 def read_wrdata(path, vectors):
@@ -55,14 +59,13 @@ def read_wrdata(path, vectors):
 
 def read_figure(path, name):
     """The value that a run log prints as 'name = number'."""
-    for line in pathlib.Path(path).read_text().split("\n"):
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() == name:
-            try:
-                return float(parts[1])
-            except ValueError:
-                raise ValueError(f"{path}: {name} is not a number: {parts[1].strip()!r}") from None
-    raise ValueError(f"{path}: no {name}")
+    try:
+        value = last_figure(pathlib.Path(path).read_text(errors="replace"), name)
+    except ValueError as failure:
+        raise ValueError(f"{path}: {failure}") from None
+    if value is None:
+        raise ValueError(f"{path}: no {name}")
+    return value
 
 
 def unwrap_degrees(values):
@@ -93,9 +96,7 @@ def plot_loop(curves, out, lowest_hz=1e3):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    save(figure, out)
 
 
 def plot_startup(curves, out):
@@ -110,9 +111,7 @@ def plot_startup(curves, out):
     bias.set_ylabel("IB1 (uA)")
     bias.set_xlabel("time (us)")
     bias.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    save(figure, out)
 
 
 def plot_offsets(groups, out):
@@ -122,9 +121,7 @@ def plot_offsets(groups, out):
     axes.set_ylabel("samples")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    save(figure, out)
 
 
 CORNER_LABELS = {"typ_1p20V_27C": "typical", "slow_1p08V_0C": "slow", "fast_1p32V_70C": "fast"}
@@ -187,9 +184,7 @@ def plot_sweep(curves, out):
     axes.set_ylabel("SNDR in 1 kHz (dB)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    save(figure, out)
 
 
 def plot_spectra(records, out, sample_rate=256e3):
@@ -205,9 +200,7 @@ def plot_spectra(records, out, sample_rate=256e3):
     axes.set_ylim(-200, 0)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    save(figure, out)
 
 
 def main(argv=None):
