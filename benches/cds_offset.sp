@@ -68,66 +68,6 @@ xwy1n y1n vss cparasitic c=50f
 xwy2p y2p vss cparasitic c=30f
 xwy2n y2n vss cparasitic c=30f
 
-.control
-set num_threads=1
-let period = 3.90625e-6
-let start = 20e-6
-let t_stop = start + 7 * period
-
-* With a 50 ns step limit the figure agreed within 0.5 uV with a run at 10 ns and
-* reltol = 1e-5 (slow, one mismatch sample), at half the CPU time.
-save v(y1p) v(y1n) v(s1p) v(s1n) v(ib1)
-tran 50n $&t_stop 0 50n
-
-let reached = time[length(time) - 1]
-if reached lt t_stop - 1e-9
-  echo "run stopped at $&reached s"
-  quit 1
-end
-
-* bias settled before CLK starts
-let t_last = t_stop - period / 2
-meas tran ib_start find v(ib1) at=$&start
-meas tran ib_end find v(ib1) at=$&t_last
-if abs(ib_end - ib_start) gt 1e-3
-  echo "bias still moving: $&ib_start V at CLK start, $&ib_end V at the end"
-  quit 1
-end
-
-* decisions of cycles 2 to 6, read in mid phi2
-let expect = vector(5)
-let expect[0] = 1
-let expect[1] = -1
-let expect[2] = -1
-let expect[3] = 1
-let expect[4] = 1
-let half = 0.5 * vsupply
-let k = 0
-while k lt 5
-  unlet s1p_mid s1n_mid
-  let t_mid = start + (k + 2.75) * period
-  meas tran s1p_mid find v(s1p) at=$&t_mid
-  meas tran s1n_mid find v(s1n) at=$&t_mid
-  let decision = (s1p_mid gt half) - (s1n_mid gt half)
-  let wanted = expect[k]
-  if decision ne wanted
-    let cycle = k + 2
-    echo "cycle $&cycle: decision $&decision, expected $&wanted"
-    quit 1
-  end
-  let k = k + 1
-end
-
-* y1 is read 10 ns before CLK rises, at the end of phi2 of cycles 2 and 6, so
-* the four decisions between them sum to zero
-let y1 = v(y1p) - v(y1n)
-let t_begin = start + 3 * period - 10e-9
-let t_end = start + 7 * period - 10e-9
-meas tran y1_begin find y1 at=$&t_begin
-meas tran y1_end find y1 at=$&t_end
-let offset_mv = (y1_end - y1_begin) / (4 * 0.5) * 1e3
-let offset_abs_mv = abs(offset_mv)
-echo "offset_mv = $&offset_mv"
-echo "offset_abs_mv = $&offset_abs_mv"
-.endc
+* benches/cds_offset.py runs this deck in restartable chunks and reads the
+* decisions of cycles 2 to 6 and the y1 step over them
 .end

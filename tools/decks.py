@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from tools import model
+from tools import figures, model, restart
 
 ROOT = Path(__file__).resolve().parents[1]
 OSR = 128
@@ -19,9 +19,16 @@ SWING_V = 0.5
 BLOCK_DECKS = {
     "ota1": ("gain_db", "gain_swing_db"),
     "ota2": ("gain_db",),
-    "cds_offset": ("offset_mv",),
     "noise": ("input_uvrms",),
 }
+
+# the offset bench's timing, as its deck sets it
+OFFSET_START = 20e-6
+OFFSET_CYCLES = 7
+# With a 50 ns step limit the offset agreed within 0.5 uV with a run at 10 ns and
+# reltol = 1e-5 (slow, one mismatch sample), at half the CPU time.
+OFFSET_STEPS = (50e-9, 46e-9, 42e-9, 38e-9)
+OFFSET_SAVES = ["v(y1p)", "v(y1n)", "v(s1p)", "v(s1n)", "v(ib1)", "v(vdd)"]
 
 # ngspice reports a recovered operating point as a warning, which is not a failure
 ERROR = re.compile(r"^\s*error\b|timestep too small|aborted|^run stopped", re.IGNORECASE)
@@ -89,7 +96,7 @@ def read_figures(text, required):
     for line in text.splitlines():
         if ERROR.search(line):
             raise BenchError(line.strip())
-    figures = {}
+    values = {}
     for name in required:
         try:
             value = last_figure(text, name)
@@ -97,8 +104,8 @@ def read_figures(text, required):
             raise BenchError(str(failure)) from None
         if value is None or not math.isfinite(value):
             raise BenchError(f"no {name}")
-        figures[name] = value
-    return figures
+        values[name] = value
+    return values
 
 
 def run_deck(name, required, header, netlist, folder):
@@ -118,18 +125,41 @@ def run_deck(name, required, header, netlist, folder):
         raise BenchError(f"{name}: {failure} (see {log})") from None
 
 
+def offset_run(header, netlist, folder, boundaries=None, report=print):
+    """CDS offset at zero input from benches/cds_offset.sp in restartable chunks.
+
+    The run is cut once, in mid phi2 of cycle 3, unless other boundaries are given.
+    Returns offset_mv, restarts and chunks.
+    """
+    period = figures.PERIOD
+    if boundaries is None:
+        boundaries = [OFFSET_START + 3.75 * period]
+    try:
+        run = restart.run(ROOT / "benches" / "cds_offset.sp", OFFSET_START + OFFSET_CYCLES * period,
+                          boundaries, OFFSET_SAVES, folder, header, netlist, steps=OFFSET_STEPS,
+                          print_step=OFFSET_STEPS[0], report=report)
+        supply = run.waves.at("v(vdd)", run.waves.time[-1])
+        offset = figures.cds_offset(run.waves, supply, OFFSET_START, period)
+    except (restart.RunError, figures.FigureError) as failure:
+        raise BenchError(f"cds_offset: {failure}") from None
+    return {"offset_mv": offset, "restarts": run.restarts, "chunks": run.chunks}
+
+
 def corner_parameters(header, netlist, folder, seed=1, report=print):
-    """Model parameters of one corner from the ota1, ota2, cds_offset and noise decks."""
-    figures = {}
+    """Model parameters of one corner from the ota1, ota2, noise and offset benches."""
+    blocks = {}
     for name, required in BLOCK_DECKS.items():
-        figures[name] = run_deck(name, required, header, netlist, Path(folder) / name)
-        report(f"{name}: " + ", ".join(f"{key} {figures[name][key]:.6g}" for key in required))
+        blocks[name] = run_deck(name, required, header, netlist, Path(folder) / name)
+        report(f"{name}: " + ", ".join(f"{key} {blocks[name][key]:.6g}" for key in required))
+    blocks["cds_offset"] = offset_run(header, netlist, Path(folder) / "cds_offset", report=report)
+    report(f"cds_offset: offset_mv {blocks['cds_offset']['offset_mv']:.6g}, "
+           f"restarts {blocks['cds_offset']['restarts']}")
 
     # int1 runs up to the swing of the gain_swing case, so it takes the lower gain
-    gain1_db = min(figures["ota1"]["gain_db"], figures["ota1"]["gain_swing_db"])
-    gain2_db = figures["ota2"]["gain_db"]
-    offset_v = figures["cds_offset"]["offset_mv"] * 1e-3
-    noise_v = figures["noise"]["input_uvrms"] * 1e-6 * math.sqrt(OSR)
+    gain1_db = min(blocks["ota1"]["gain_db"], blocks["ota1"]["gain_swing_db"])
+    gain2_db = blocks["ota2"]["gain_db"]
+    offset_v = blocks["cds_offset"]["offset_mv"] * 1e-3
+    noise_v = blocks["noise"]["input_uvrms"] * 1e-6 * math.sqrt(OSR)
     parameters = model.loop_parameters(gain1_db, gain2_db, model.integrator_capacitors(),
                                        offset_v=offset_v, noise_v_rms=noise_v,
                                        y1_clip=SWING_V, y2_clip=SWING_V, seed=seed)
