@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/zh_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout crossings test rtl-test flow gl-test demo signoff clean
+.PHONY: all netlists layout crossings restart-accuracy input-range test rtl-test flow gl-test demo \
+	signoff clean
 
 all: netlists layout
 
@@ -56,6 +57,21 @@ crossings: netlists layout
 			| grep -Evq '^row ($(TYPICAL_ONLY)),' && status=1; \
 	done; \
 	exit $$status
+
+# Long whole-circuit runs outside CI: the restart runner against the deck in one run
+# (the modulator at typical and fast, the offset bench on two mismatch samples), and
+# the modulator at DC inputs up to +-0.35 V at every corner
+RUNS := signoff/runs/zap_hush_runs.toml
+
+restart-accuracy: netlists layout
+	signoff sim $(RUNS) restart_accuracy --corner typ_1p20V_27C,fast_1p32V_70C -j 2 \
+		--out build/runs/restart_accuracy
+	signoff sim $(RUNS) offset_chunking --corner typ_1p20V_27C --samples 2 -j 1 \
+		--out build/runs/offset_chunking
+
+input-range: netlists layout
+	signoff sim $(RUNS) input_range --corner typ_1p20V_27C,slow_1p08V_0C,fast_1p32V_70C -j 6 \
+		--out build/runs/input_range
 
 test: rtl-test
 	python3 -m pytest -q tests

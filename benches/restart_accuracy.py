@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The modulator deck in restartable chunks against the same deck in one run, +0.2 V DC."""
+"""The modulator deck (or with --offset the offset deck) in restartable chunks against the
+same deck in one run."""
 
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -35,7 +36,31 @@ def compare(whole, chunked):
     return tie, y1, y2, bits
 
 
+def offset(header, netlist, folder):
+    """The offset bench's figure cut in mid phi2 of cycle 3 against one run, same sample."""
+    try:
+        with ProcessPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(decks.offset_run, header, netlist, folder / name, bounds)
+                    for name, bounds in (("whole", []), ("chunks", None))]
+            whole, chunked = [job.result() for job in jobs]
+    except decks.BenchError as failure:
+        print(f"error: {failure}")
+        return 1
+    for label, result in (("whole", whole), ("chunked", chunked)):
+        for name, value in result.items():
+            print(f"{label}_{name} = {value:.6g}" if name == "offset_mv" else f"{label}_{name} = {value}")
+    print(f"offset_difference_uv = {abs(whole['offset_mv'] - chunked['offset_mv']) * 1e3:.4f}")
+    return 0
+
+
 def main():
+    if "--offset" in sys.argv[1:]:
+        try:
+            header, netlist, folder, _ = decks.signoff_environment("build/offset_chunking")
+        except decks.BenchError as failure:
+            print(f"error: {failure}")
+            return 1
+        return offset(header, netlist, folder)
     try:
         header, netlist, folder, _ = decks.signoff_environment("build/restart_accuracy")
         with ProcessPoolExecutor(max_workers=2) as pool:

@@ -144,3 +144,11 @@ def test_chunks_follow_the_whole_run(tmp_path):
     assert max(accumulated) - min(accumulated) > 0.05
     for t, expected in zip(ends, accumulated):
         assert chunks.waves.at("v(acc)", t) == pytest.approx(expected, abs=2e-6)
+
+
+def test_continuation_lines_are_joined(tmp_path):
+    deck = tmp_path / "x.sp"
+    deck.write_text("* x\nxamp a b\n+ c d amp\n.control\ntran 1n 1u\n.endc\n.end\n")
+    title, body = restart.deck_body(deck)
+    assert title == "* x"
+    assert body == ["xamp a b c d amp"]

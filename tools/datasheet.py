@@ -20,9 +20,10 @@ VIEWS = {
     "ota1": "extracted", "ota2": "extracted", "cmfb": "extracted", "int1_headroom": "extracted",
     "zh_ota_gain": "extracted", "switches": "schematic", "bias_startup": "schematic",
     "comparator": "schematic", "clockgen": "schematic", "dac_logic": "schematic",
-    "model": "model", "agreement": "model and extracted", "decimator": "RTL",
-    "decimator_reset": "RTL", "decimator_flow": "routed",
+    "model": "model", "decimator": "RTL", "decimator_reset": "RTL", "decimator_flow": "routed",
 }
+# rows that compare the model with the transistor run in the same bench
+ROW_VIEWS = {"model_agreement": "model and extracted"}
 
 
 def load_rows(limit_files):
@@ -74,6 +75,8 @@ def limit_text(spec):
 
 
 def view(spec):
+    if spec["name"] in ROW_VIEWS:
+        return ROW_VIEWS[spec["name"]]
     bench = spec["figure"].split(".")[0]
     if bench not in VIEWS:
         raise ValueError(f"row {spec['name']}: bench {bench} has no view")

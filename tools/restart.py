@@ -174,7 +174,8 @@ def shift_line(line, t0, parameters):
 # ---------------------------------------------------------------- decks
 
 def deck_body(deck):
-    """The lines of a bench deck after its title, without any .control block or .end."""
+    """The lines of a bench deck after its title, with continuation lines joined and
+    without any .control block or .end."""
     lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
     if not lines:
         raise RunError(f"{deck}: empty deck")
@@ -187,8 +188,11 @@ def deck_body(deck):
             inside = False
         elif not inside and word != ".end":
             if word.startswith("+"):
-                raise RunError(f"{deck}: continuation lines are not read here: {line}")
-            body.append(line)
+                if not body:
+                    raise RunError(f"{deck}: continuation of nothing: {line}")
+                body[-1] = body[-1] + " " + line.strip()[1:].strip()
+            else:
+                body.append(line)
     return lines[0], body
 
 
