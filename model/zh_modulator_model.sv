@@ -7,8 +7,8 @@
 
 module zh_modulator_model #(
     parameter real A1 = 0.5,           // Cs1/Ci1
-    parameter real C2 = 0.5,           // Cs2/Ci2
-    parameter real B2 = 0.25,          // Cd2/Ci2
+    parameter real C2 = 0.25,          // Cs2/Ci2
+    parameter real B2 = 0.125,         // Cd2/Ci2
     parameter real P1 = 1.0,           // int1 pole (1.0 = ideal)
     parameter real G1 = 1.0,           // int1 gain error factor
     parameter real P2 = 1.0,

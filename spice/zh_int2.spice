@@ -5,15 +5,25 @@
 
 xota vgp vgn OUTP OUTN VCM IB P1 P1B P2 P2B VDD VSS zh_ota
 
-* 0.25 pF unit: Ci2 four, Cs2 two, Cd2 one (c2 = 0.5, b2 = 0.25)
+* 0.25 pF unit: Ci2 eight, Cs2 two, Cd2 one (c2 = 0.25, b2 = 0.125)
+* The large Ci2 keeps y2 small, because with c2 = 0.5 an output came within 47 mV of VDD
+* near full scale at slow. Only the sign of y2 is used, so the ideal bitstream is the same.
 xcip1 vgn OUTP cap_cmim w=12.86u l=12.86u
 xcip2 vgn OUTP cap_cmim w=12.86u l=12.86u
 xcip3 vgn OUTP cap_cmim w=12.86u l=12.86u
 xcip4 vgn OUTP cap_cmim w=12.86u l=12.86u
+xcip5 vgn OUTP cap_cmim w=12.86u l=12.86u
+xcip6 vgn OUTP cap_cmim w=12.86u l=12.86u
+xcip7 vgn OUTP cap_cmim w=12.86u l=12.86u
+xcip8 vgn OUTP cap_cmim w=12.86u l=12.86u
 xcin1 vgp OUTN cap_cmim w=12.86u l=12.86u
 xcin2 vgp OUTN cap_cmim w=12.86u l=12.86u
 xcin3 vgp OUTN cap_cmim w=12.86u l=12.86u
 xcin4 vgp OUTN cap_cmim w=12.86u l=12.86u
+xcin5 vgp OUTN cap_cmim w=12.86u l=12.86u
+xcin6 vgp OUTN cap_cmim w=12.86u l=12.86u
+xcin7 vgp OUTN cap_cmim w=12.86u l=12.86u
+xcin8 vgp OUTN cap_cmim w=12.86u l=12.86u
 xcsp1 tp sp cap_cmim w=12.86u l=12.86u
 xcsp2 tp sp cap_cmim w=12.86u l=12.86u
 xcsn1 tn sn cap_cmim w=12.86u l=12.86u

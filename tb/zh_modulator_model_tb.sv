@@ -3,8 +3,8 @@
 
 module zh_modulator_model_tb #(
     parameter real A1 = 0.5,
-    parameter real C2 = 0.5,
-    parameter real B2 = 0.25,
+    parameter real C2 = 0.25,
+    parameter real B2 = 0.125,
     parameter real P1 = 1.0,
     parameter real G1 = 1.0,
     parameter real P2 = 1.0,

@@ -5,7 +5,7 @@ from tools import loop, model, spectrum
 
 
 def test_ideal_model_follows_the_loop_equations():
-    # 0.0771 V keeps y2 at least 3 mV off zero, so rounding never picks the side
+    # 0.0771 V keeps y2 at least 1.7 mV off zero, so rounding never picks the side
     run = model.run_model(64, dc=0.0771)
     decisions, y1, y2 = loop.run(0.0771 / model.VREF, 64)
     assert list(run.decisions) == decisions
@@ -15,7 +15,7 @@ def test_ideal_model_follows_the_loop_equations():
 
 def test_first_decision_after_reset():
     run = model.run_model(2, dc=0.0)
-    assert run.y2[0] == pytest.approx(0.25 * 0.4)
+    assert run.y2[0] == pytest.approx(0.125 * 0.4)
     assert run.bits[0] == 1
     assert run.y1[0] == pytest.approx(-0.5 * 0.4)
 
@@ -64,8 +64,9 @@ def test_pole_and_gain_from_op_amp_gain():
 def test_capacitors_from_the_spice_levels():
     c = model.integrator_capacitors()
     assert c["cs1"] / c["ci1"] == pytest.approx(0.5, rel=1e-3)
-    assert c["cs2"] / c["ci2"] == pytest.approx(0.5, rel=1e-3)
-    assert c["cd2"] / c["ci2"] == pytest.approx(0.25, rel=1e-3)
+    assert c["cs2"] / c["ci2"] == pytest.approx(0.25, rel=1e-3)
+    assert c["cd2"] / c["ci2"] == pytest.approx(0.125, rel=1e-3)
+    assert c["ci2"] == pytest.approx(2e-12, rel=0.01)
     assert c["cs1"] == pytest.approx(3e-12, rel=0.01)
 
 

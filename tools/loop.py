@@ -6,8 +6,8 @@ import math
 import sys
 
 A1 = 0.5
-C2 = 0.5
-B2 = 0.25
+C2 = 0.25
+B2 = 0.125
 REFERENCE_V = 0.4
 
 
