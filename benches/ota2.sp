@@ -40,8 +40,8 @@ iinjp 0 jp dc 0 ac 0
 iinjn 0 jn dc 0 ac 0 180
 
 * Ci2
-xci2p sump outn cap_cmim w=25.82e-6 l=25.82e-6 m=1
-xci2n sumn outp cap_cmim w=25.82e-6 l=25.82e-6 m=1
+xci2p sump outn cap_cmim w=36.47e-6 l=36.47e-6 m=1
+xci2n sumn outp cap_cmim w=36.47e-6 l=36.47e-6 m=1
 
 * Cs2, on the summing node in phi1; its far plate sits at VCM in both phases
 xcs2gp sump cs2ap s1 s1b vdd vss zh_switch_s
