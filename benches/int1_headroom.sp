@@ -71,16 +71,18 @@ xwy2n y2n vss cparasitic c=30f
 .ends
 
 * side = 1 gives +0.4 V by d = -1 on +0.4 V in, side = -1 gives -0.4 V by d = +1
-* on -0.4 V in; the row runs both
+* on -0.4 V in; the row runs both. Each offset lies between the ideal y2 at the
+* first decision (+50 mV) and at the second (+200 mV, or -100 mV at side = -1), so
+* it must scale with c2 and b2.
 xcase clk_src rstn_src y1p y1n y2p y2n vdd vss headroom_case
-+ vin={0.4 * side} offset={side > 0 ? -0.25 : 0.15}
++ vin={0.4 * side} offset={side > 0 ? -0.125 : 0.075}
 
 .control
 set num_threads=1
 let period = 3.90625e-6
 let t_release = start + period
 let t_stop = t_release + 1.5 * period + 0.5e-6
-save v(vdd) v(y1p) v(y1n) v(y2p) v(y2n)
+save v(vdd) v(y1p) v(y1n) v(y2p) v(y2n) v(xcase.bs)
 tran 1n $&t_stop 0 10n
 
 let reached = time[length(time) - 1]
@@ -97,6 +99,15 @@ meas tran y1_first find y1 at=$&t_first
 let y1_target = 0.4 * side
 if abs(y1_first - y1_target) gt 0.05
   echo "y1 missed its target: $&y1_first V"
+  quit 1
+end
+
+* the second decision must be d = side, the one that gives the zero step
+unlet bs_second
+meas tran bs_second find v(xcase.bs) at=$&t_stop
+let d_second = 2 * (bs_second gt 0.5 * v(vdd)[length(time) - 1]) - 1
+if d_second ne side
+  echo "second decision was $&d_second instead of $&side"
   quit 1
 end
 
