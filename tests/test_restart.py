@@ -152,3 +152,14 @@ def test_continuation_lines_are_joined(tmp_path):
     title, body = restart.deck_body(deck)
     assert title == "* x"
     assert body == ["xamp a b c d amp"]
+
+
+def test_includes_are_read_in_once(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt cell a b\nr1 a b 1k\n.ends cell\n")
+    deck = tmp_path / "x.sp"
+    deck.write_text(f"* x\n.include {tmp_path / 'cell.spice'}\nx1 n 0 cell\n.end\n")
+    _, body = restart.deck_body(deck)
+    assert body == [".subckt cell a b", "r1 a b 1k", ".ends cell", "x1 n 0 cell"]
+    deck.write_text("* x\n.include /nowhere/cell.spice\n.end\n")
+    with pytest.raises(restart.RunError):
+        restart.deck_body(deck)

@@ -173,14 +173,30 @@ def shift_line(line, t0, parameters):
 
 # ---------------------------------------------------------------- decks
 
+def _inlined(lines, deck):
+    """The lines with each .include of the deck replaced by the file's text."""
+    result = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip('"'))
+            if not path.is_file():
+                raise RunError(f"{deck}: no file {path}")
+            result += _inlined(path.read_text().replace("$ROOT", str(ROOT)).splitlines(), path)
+        else:
+            result.append(line)
+    return result
+
+
 def deck_body(deck):
-    """The lines of a bench deck after its title, with continuation lines joined and
-    without any .control block or .end."""
+    """The lines of a bench deck after its title, with its own includes read in (so
+    that every chunk of a run simulates the same circuit, whatever changes on disk),
+    continuation lines joined and without any .control block or .end."""
     lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
     if not lines:
         raise RunError(f"{deck}: empty deck")
     body, inside = [], False
-    for line in lines[1:]:
+    for line in _inlined(lines[1:], deck):
         word = line.strip().lower()
         if word.startswith(".control"):
             inside = True
