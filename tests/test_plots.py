@@ -62,10 +62,11 @@ def test_missing_figure_fails(tmp_path, text):
 
 
 def test_offset_samples_count_stopped_runs(tmp_path):
-    for sample, text in ((1, "offset_mv = 0.02\n"), (2, "run stopped at 1e-6 s\n"), (3, "offset_mv = -0.04\n")):
+    stopped_log = "error: cds_offset: chunk 1 from 34.648 us stopped at every step limit\n"
+    for sample, text in ((1, "offset_mv = 0.02\n"), (2, stopped_log), (3, "offset_mv = -0.04\n")):
         folder = tmp_path / f"typ_sample_{sample}"
         folder.mkdir()
-        (folder / "run.log").write_text(text)
+        (folder / "command.log").write_text(text)
     values, stopped = plots.offset_samples(tmp_path / "typ")
     assert sorted(values) == [-0.04, 0.02]
     assert stopped == 1

@@ -143,7 +143,7 @@ def offset_samples(folder):
     values, stopped = [], 0
     for run in sorted(folder.parent.glob(folder.name + "_sample_*")):
         try:
-            values.append(read_figure(run / "run.log", "offset_mv"))
+            values.append(read_figure(run / "command.log", "offset_mv"))
         except ValueError:
             stopped += 1
     return values, stopped
