@@ -78,6 +78,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"restarts = {whole.restarts}")
     print(f"chunks = {whole.chunks}")
+    print(f"whole_run_cpu_min = {whole.cpu_s / 60:.2f}")
     print(f"model_mean = {run.mean:.6f}")
     print(f"mean_difference = {abs(run.mean - values['bitstream_mean']):.6f}")
     print(f"first_different_decision = {first_difference}")
