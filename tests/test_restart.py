@@ -163,3 +163,8 @@ def test_includes_are_read_in_once(tmp_path):
     deck.write_text("* x\n.include /nowhere/cell.spice\n.end\n")
     with pytest.raises(restart.RunError):
         restart.deck_body(deck)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(restart.RunError):
+        restart.read_raw(tmp_path / "none.raw")

@@ -308,6 +308,8 @@ class ChunkStopped(Exception):
 
 def read_raw(path):
     """Vectors of an ngspice binary raw file of real data: {name: array}."""
+    if not Path(path).is_file():
+        raise RunError(f"{path}: no raw file was written")
     data = Path(path).read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
