@@ -38,7 +38,7 @@ CROSSINGS := signoff/crossings/zap_hush_crossings.toml
 CROSSING_CORNERS := ss_1p32V_0C,ff_1p08V_70C,ss_1p08V_0C_bcs,ff_1p32V_70C_wcs
 SKEWED_CORNERS := sf_1p08V_0C,fs_1p08V_0C
 SKEWED_BENCHES := switches comparator clockgen
-CROSSING_BENCHES := dac_logic bias_startup ota1 ota2 cmfb sampling int1_headroom
+CROSSING_BENCHES := dac_logic dac_reset bias_startup ota1 ota2 cmfb sampling int1_headroom
 TYPICAL_ONLY := ota1_supply_current|ota2_supply_current|bias_supply_current
 
 crossings: netlists layout

@@ -20,7 +20,7 @@ VIEWS = {
     "ota1": "extracted", "ota2": "extracted", "cmfb": "extracted", "int1_headroom": "extracted",
     "zh_ota_gain": "extracted", "switches": "schematic", "bias_startup": "schematic",
     "comparator": "schematic", "clockgen": "schematic", "dac_logic": "schematic",
-    "model": "model", "agreement": "model and extracted", "decimator": "RTL",
+    "dac_reset": "schematic", "model": "model", "agreement": "model and extracted", "decimator": "RTL",
     "decimator_reset": "RTL", "decimator_flow": "routed",
 }
 
