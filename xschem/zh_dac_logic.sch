@@ -41,7 +41,8 @@ C {lab_pin.sym} 500 -340 0 1 {name=l5 lab=p1n}
 T {both phases of CLK made here, shared by the two synchroniser stages} 20 -400 0 0 0.15 0.15 {}
 
 T {reset synchroniser, stage 1} 0 -200 0 0 0.2 0.2 {}
-T {D is tied high, so one PMOS passes it} 140 -120 0 0 0.15 0.15 {}
+T {D is RSTN rather than VDD, passed by one PMOS. In reset the precharge
+then cannot fight the keeper, which from VDD drew up to 13 uA with CLK low.} 140 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1TP
 l=0.13u
 w=0.3u
@@ -52,7 +53,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
-C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=RSTN}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=ckp}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VDD}
 N 220 30 240 30 {}
