@@ -20,7 +20,8 @@ VIEWS = {
     "ota1": "extracted", "ota2": "extracted", "cmfb": "extracted", "int1_headroom": "extracted",
     "zh_ota_gain": "extracted", "switches": "schematic", "bias_startup": "schematic",
     "comparator": "schematic", "clockgen": "schematic", "dac_logic": "schematic",
-    "model": "model", "decimator": "RTL", "decimator_reset": "RTL", "decimator_flow": "routed",
+    "dac_reset": "schematic", "model": "model", "decimator": "RTL", "decimator_reset": "RTL",
+    "decimator_flow": "routed",
 }
 # rows that compare the model with the transistor run in the same bench
 ROW_VIEWS = {"model_agreement": "model and extracted"}
