@@ -55,16 +55,18 @@ dac_logic       dac_select_overlap_int2 at most 0 ns          0 (all four)
 dac_logic       dac_forced_decision     at least 1            1 (all four)
 dac_logic       dac_reset_hold          at most 0.1 V         0.0003 (ff_1p32V_70C_wcs)
 dac_logic       dac_pattern             at most 0             0 (all four)
+dac_logic       dac_release_sweep       at most 0             0 (all four)
+dac_reset       dac_reset_current       at most 0.1 uA        0.0513 (ff_1p32V_70C_wcs)
 bias_startup    bias_startup_time       at most 50 us         11.75 (ss_1p08V_0C_bcs)
 bias_startup    bias_startup_current    at least 0.2 uA       0.4056 (ff_1p32V_70C_wcs)
 bias_startup    bias_startup_release    at most 1 %           0.0053 (ff_1p32V_70C_wcs)
-ota1            ota1_gain               at least 60 dB        80.91 (ff_1p08V_70C); **no figures** at ss_1p32V_0C
-ota1            ota1_phase_margin       at least 55 deg       76.05 (ss_1p08V_0C_bcs); **no figures** at ss_1p32V_0C
-ota1            ota1_cm_phase_margin    at least 45 deg       67.50 (ss_1p08V_0C_bcs); **no figures** at ss_1p32V_0C
-ota1            ota1_gain_swing         at least 60 dB        79.09 (ff_1p08V_70C); **no figures** at ss_1p32V_0C
+ota1            ota1_gain               at least 60 dB        80.91 (ff_1p08V_70C)
+ota1            ota1_phase_margin       at least 55 deg       76.01 (ss_1p08V_0C_bcs)
+ota1            ota1_cm_phase_margin    at least 45 deg       67.47 (ss_1p08V_0C_bcs)
+ota1            ota1_gain_swing         at least 60 dB        79.09 (ff_1p08V_70C)
 ota2            ota2_gain               at least 60 dB        84.34 (ff_1p08V_70C)
-ota2            ota2_phase_margin       at least 55 deg       78.70 (ss_1p08V_0C_bcs)
-ota2            ota2_cm_phase_margin    at least 45 deg       70.07 (ss_1p08V_0C_bcs)
+ota2            ota2_phase_margin       at least 55 deg       78.42 (ss_1p08V_0C_bcs)
+ota2            ota2_cm_phase_margin    at least 45 deg       70.03 (ss_1p08V_0C_bcs)
 cmfb            cmfb_offset             -20 to 20 mV          -8.596 (ff_1p32V_70C_wcs)
 cmfb            cmfb_law                -5 to 5 mV            -1.181 (ss_1p08V_0C_bcs)
 sampling        sampling_settling       at most 61 ppm        28.5 (ss_1p08V_0C_bcs)
@@ -72,31 +74,27 @@ int1_headroom   int1_headroom           at least 0.15 V       0.2080 (ss_1p08V_0
 =============== ======================= ===================== ============================
 
 The headroom bench gives 0.2111 V at ff_1p08V_70C, 0.3407 V at ss_1p32V_0C and
-0.3306 V at ff_1p32V_70C_wcs.
+0.3305 V at ff_1p32V_70C_wcs.
 
 Failures
 --------
 
-ota1 at ss_1p32V_0C gave no figures in the run below. The Newton operating
-point failed, and the transient operating point that ngspice falls back on
-could not charge the 1 F filter of the bench's common-mode hold or the 1 F
-capacitor of its CM loop probe. The cause was in the bench (doc/failures.rst,
-ota1 bench under mismatch). Since that repair the case gives gain_db 91.98,
-pm_deg 84.28 and cm_pm_deg 71.38 (`signoff sim` of the ota1 bench at
-ss_1p32V_0C alone, extracted zh_ota), and every sample of a 40-sample mismatch
-run there has figures. The table above still shows the earlier run, because
-``make crossings`` was not rerun.
-
-dac_logic stopped with 'timestep too small' at ss_1p08V_0C_bcs in the earlier
-run with the kit's flip-flops. With the flip-flops of our own it runs at all
-four crossings.
+ota1 at ss_1p32V_0C gave no figures before the repair of the ota1 bench
+(doc/failures.rst, ota1 bench under mismatch). It now gives gain_db 91.98,
+pm_deg 84.28 and cm_pm_deg 71.38. dac_logic stopped with 'timestep too small'
+at ss_1p08V_0C_bcs with the kit's flip-flops, and with the flip-flops of our own
+it runs at all four crossings. The typical-only supply rows are over their
+typical limits at ff_1p08V_70C (ota1 24.77 uA, ota2 13.15 uA), where the
+specification does not judge them.
 
 Runs
 ----
 
-Every case was run once by ``make crossings`` on 2026-12-23 between 22:12 and
-22:30 UTC, from the project's root, one thread per simulation and two
-simulations at a time, with the switches, comparator and clockgen at all six
-crossings and the other benches at the first four. zh_ota was drawn with its
-class-AB sinks and extracted, and zh_dac_logic had its flip-flops of our own.
+The table comes from two runs of ``make crossings`` on 2026-12-24, from the
+project's root, one thread per simulation and two simulations at a time, with
+Ci2 at 2 pF and zh_ota drawn and extracted. dac_reset and dac_logic ran at the
+four crossings between 09:10 and 09:19 UTC with the reset repair of
+zh_dac_logic. The other benches (the switches, comparator and clockgen at all
+six crossings, the rest at the first four) ran between 09:05 and 09:16 UTC on
+the tree before that repair, which of these benches only int1_headroom holds.
 The whole modulator is not part of the crossings.

@@ -223,8 +223,10 @@ The findings and what was done with them:
    * - R6
      - Keeper contention during reset draws current.
      - note
-     - The modulator's supply figure includes it (47.9 uW at typical).
-     - modulator bench (row supply_power)
+     - It did, and the modulator's supply figure never showed it, because its
+       window starts after reset. Finding P1 below gives the figures and the
+       repair.
+     - dac_reset bench (row dac_reset_current)
    * - R7
      - Write-ability against the keepers at slow with mismatch.
      - note
@@ -243,3 +245,62 @@ The findings and what was done with them:
        (zh_switch_s). The crossings of the new cell are in doc/crossings.rst
        where they were run; no mismatch run.
      - dac_logic bench, make crossings
+
+
+Later reviews
+-------------
+
+A review of the built design found two faults that no row had caught, and the
+chance stop of the whole-circuit transient got a fix of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With RSTN and CLK low, the precharge PMOS of the first synchroniser
+       stage of zh_dac_logic pulled its master node to VDD while the 0.15u/2u
+       keeper pulled it low: 7.4, 10.7 and 13.3 uA at slow, typical and fast,
+       for as long as reset lasts.
+     - high
+     - The precharge PMOS takes its source from RSTN instead of VDD, so in
+       reset it has nothing to pass and the keeper holds the node low, and in
+       operation the stage is unchanged. The dac_reset bench reads 0.0023,
+       0.00022 and 0.051 uA at typical, slow and fast with CLK stopped low or
+       high (schematic). A release right at a rising CLK edge is now caught one
+       edge later, which the release sweep allows.
+     - dac_reset bench (row dac_reset_current, planted fault
+       tests/faults/dac_reset_fight.patch), dac_logic bench (rows
+       dac_release_sweep, dac_reset_hold)
+   * - P5
+     - At slow, +0.35 V DC (0.875 of full scale) through the whole transistor
+       run drove y2p to 1.0325 V, 47 mV from the rail, with y2 at 0.77 V
+       differential at the decisions against 0.55 V for the ideal loop from
+       reset. A near-full-scale ECG input would clip int2 at the cold,
+       low-supply end.
+     - high
+     - Ci2 is eight 0.25 pF units a side (2 pF) with Cs2 and Cd2 unchanged, so
+       c2 = 0.25 and b2 = 0.125 and still b2 = a1 c2. Only the sign of y2 is
+       used, so the ideal bitstream is the same and y2 halves. The load on
+       int1 is unchanged. OTA2's phase margin moved from 82.2 to 80.9 degrees
+       at typical (77.8 at fast) with its larger feedback factor, and the
+       model's peak SNDR at typical from 80.3 to 80.2 dB with the same seeds.
+     - input-range run (make input-range, XXX), ota2 bench, model bench,
+       modulator bench (row integrator_headroom)
+   * - S1
+     - The whole-circuit transient stops for good at the first NaN iterate of
+       the kit's compiled models, which comes by chance about once in a few
+       hundred microseconds of simulated time at any corner. A locked row of
+       the whole run then has no value.
+     - high
+     - tools/restart.py runs the modulator and offset decks in chunks that
+       restart from the node voltages at the end of the chunk before, and
+       reruns a stopped chunk from the same state with the next step limit of
+       a fixed list. XXX
+     - modulator and cds_offset benches (figures restarts and chunks), make
+       restart-accuracy

@@ -170,6 +170,22 @@ in shell variables.
 reset release. FRC is loaded on the falling edge of P1 instead, which samples
 RST in the same phi1.
 
+**Keeper fight in reset.** The precharge PMOS of the first synchroniser stage
+took its source from VDD. With RSTN and CLK low it pulled the master node up
+while the keeper's NMOS pulled it down, drawing 7.4, 10.7 and 13.3 uA at slow,
+typical and fast for as long as reset lasted. The modulator's supply figure
+starts after reset, so it never showed this. The PMOS now takes its source from
+RSTN, so in reset it has nothing to pass and the keeper holds the node low. The
+dac_reset bench reads 0.0023, 0.00022 and 0.051 uA at typical, slow and fast
+(schematic), and the planted patch that puts VDD back reads 13.3 uA at fast.
+
+**Reset current read at the wrong CLK level.** A first version of the
+reset-current deck read the supply before any analysis, so ngspice rejected
+the `alter` that stops CLK high, and both runs measured CLK low. The deck now
+reads the supply after the first run and counts a level only when CLK stayed
+at it, RST was high, the meter saw current and the two halves of the window
+agreed.
+
 Integrators, modulator and their benches
 ----------------------------------------
 
@@ -437,6 +453,42 @@ fast), and the transient fallback about 0.7 V.
 the modulator deck left its value undefined, and the decision then read as -1.
 The deck now stops without figures when the counted window, which follows the
 last falling edge of the synchronised reset, would end after the transient.
+
+**Headroom case lost with the smaller y2.** The int1_headroom deck steers its
+two decisions with a fixed offset in front of the comparator, placed between
+the ideal y2 at the first decision and at the second. When Ci2 went from 1 to
+2 pF, y2 halved and the second decision at both sides flipped. y1 took a
+second step toward 0.55 V, and the row still passed with 0.313 V at typical
+instead of 0.330 V, on a case the bench was not meant to measure. The offsets
+are now -0.125 V and +0.075 V, and the deck reads BS after the second decision
+and stops the run when it is not the zero-step decision. With the former
+offsets that check stops both sides. With the new ones the row reads 0.330,
+0.204 and 0.335 V at typical, slow and fast, as before (extracted zh_ota).
+
+**The stop is a chance event, and restarting gets past it.** In a review of the
+design (outside these benches), the kit's PSP
+source compiled with openvaf-r gives the ota1 figures at slow of the shipped
+binary to five digits. With it the clock generator case at slow ran to 1.2 ms,
+but the whole modulator at slow still stopped (363.8 us at +0.2 V, 172.3 us at
++0.35 V), so the stop is not the binary either. After the first NaN iterate the
+OSDI load keeps reusing it, as the entry above describes, and the first NaN
+comes by chance, about once in a few hundred microseconds of simulated time, at
+any corner. Typical and fast completed only because their fixed paths missed
+it. The node voltages carry the state of this circuit completely. A typical
+run restarted in mid phi2 from .ic on its 235 plain nodes (without uic, so the
+operating point with those nodes clamped sets the inner nodes of the compiled
+devices) gave y1 and y2 of the uninterrupted run within 0.5 uV at the
+following decisions. tools/restart.py now runs the modulator and offset decks
+in chunks of 32 cycles that end in mid phi2 and reruns a stopped chunk from the
+same state with the next of the step limits 40, 37, 34 and 31 ns (50, 46, 42 and
+38 ns for the offset deck). XXX
+
+**Chunks of one run read two circuits.** The first runner passed the deck's
+own .include lines to each chunk, so ngspice read spice/zh_int2.spice again at
+every chunk. A change to that file while the accuracy runs were going would
+have given their later chunks another circuit than the uninterrupted run, and
+those runs were stopped and started again. The runner now reads the deck's own
+includes once, when the run starts.
 
 zh_sinc3 and its flow
 ---------------------
