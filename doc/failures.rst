@@ -480,8 +480,12 @@ operating point with those nodes clamped sets the inner nodes of the compiled
 devices) gave y1 and y2 of the uninterrupted run within 0.5 uV at the
 following decisions. tools/restart.py now runs the modulator and offset decks
 in chunks of 32 cycles that end in mid phi2 and reruns a stopped chunk from the
-same state with the next of the step limits 40, 37, 34 and 31 ns (50, 46, 42 and
-38 ns for the offset deck). XXX
+same state with the next of eight step limits, from 40 ns down to 19 ns in
+3 ns steps (50 ns down to 22 ns in 4 ns steps for the offset deck). The first
+list had four limits. At slow two of the first four chunk attempts stopped,
+and with one attempt in three stopping by chance, four limits would leave each
+of the 30 whole-run chunks and 160 offset chunks of a sign-off run about a 1%
+chance of running out, so a few runs in every sign-off would have failed. XXX
 
 **Chunks of one run read two circuits.** The first runner passed the deck's
 own .include lines to each chunk, so ngspice read spice/zh_int2.spice again at
