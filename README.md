@@ -19,8 +19,10 @@ CLK ──► zh_clockgen ──► P1 P1E P2 P2E STROBE (and complements)     z
 ```
 
 The loop follows y1[n] = y1[n-1] + a1 (x[n] - d[n]), y2[n+1] = y2[n] + c2 y1[n] - b2 d[n]
-and d[n] = sgn(y2[n]) with a1 = 0.5, c2 = 0.5 and b2 = 0.25, so the noise
-transfer is (1 - z^-1)^2. int1 is non-delaying and int2 delaying.
+and d[n] = sgn(y2[n]) with a1 = 0.5, c2 = 0.25 and b2 = 0.125, so the noise
+transfer is (1 - z^-1)^2. Only the sign of y2 is used, so c2 and b2 are half
+the textbook 0.5 and 0.25, which keeps int2 off the rails near full scale and
+leaves the ideal bitstream unchanged. int1 is non-delaying and int2 delaying.
 `tools/loop.py` runs these equations from the reset state.
 
 ## Results
@@ -28,8 +30,8 @@ transfer is (1 - z^-1)^2. int1 is non-delaying and int2 delaying.
 zh_ota, the first op-amp with its SC CMFB, is drawn in layout/zh_ota.tcl and
 passes DRC and LVS in its own configuration, signoff/zh_ota.toml. Every bench
 that contains zh_ota (ota1, ota2, sampling, cds_offset, noise, cmfb,
-int1_headroom, modulator, zh_ota_gain and the decks that the model and
-agreement benches run) simulates its capacitance-only extracted netlist, so
+int1_headroom, modulator, zh_ota_gain and the decks that the model bench
+runs) simulates its capacitance-only extracted netlist, so
 those figures come from the extracted layout. All other cells are simulated
 from their schematics with estimated wire loads. The view column says which
 (model, schematic, extracted, RTL or routed). The table comes from the
@@ -105,15 +107,10 @@ Values from the sign-off run of .ci/run on a clean clone of b1b4c3d with an empt
 | switch_ron_loop | at most 5 kohm | 0.5373 | 4.439 | 0.2115 | schematic |
 <!-- end of results -->
 
-A dash marks a corner at which the row is not judged. 'stopped' marks a run
-that gave no value, and such rows are read from the run logs because sign-off
-leaves them out of its values file. The whole-modulator run completes at
-typical and fast, but at slow it stops with 'timestep too small' before its
-counted window ends (at 473.1 us in the run named above, as in the run
-before). doc/failures.rst traces this to a numerical failure of the
-simulator with the kit's compiled models, and signoff/pending lists the rows
-with that reason. At slow the block benches stand in. The plot shows the first
-64 counted cycles of the typical run.
+A dash marks a corner at which the row is not judged. The whole-circuit
+benches (modulator and cds_offset) run their decks in restartable chunks, so
+every row has a value at every corner (see Restartable runs below). The plot
+shows the first 64 counted cycles of the typical run.
 
 ![modulator at typical](doc/plots/modulator_typ.png)
 
@@ -123,7 +120,7 @@ taken from the ota1, ota2, cds_offset and noise decks on the extracted zh_ota
 (model bench). Its peak SNDR in the 1 kHz band clears the 78 dB limit at every
 corner (table above). The 84 dB stretch is missed, because the input noise is
 13 to 15 uVrms, and a noiseless run of the same model reaches about 84.7 dB.
-The agreement bench runs the transistor modulator and the model on the same
+The modulator bench runs the transistor modulator and the model on the same
 +0.2 V input over the same counted window and compares the bitstream means.
 
 The decimator zh_sinc3 (rtl/zh_sinc3.sv) is a sinc3 filter by 128 with 23-bit
@@ -145,13 +142,15 @@ make demo     # whole modulator at typical; prints bitstream_mean and the other 
 make test     # the project's own tests (pytest)
 make layout   # draws zh_ota with Magic into build/layout and renders its plot
 make crossings   # the block benches at the other corner pairings, outside CI
+make restart-accuracy   # chunked against uninterrupted whole runs, outside CI
+make input-range # the modulator at DC inputs up to +-0.35 V at every corner, outside CI
 make rtl-test # decimator testbenches in Icarus (part of make test)
 make flow     # zh_sinc3 through OpenROAD into build/flow, about 3 minutes of CPU
 make gl-test  # decimator testbenches on the routed netlist of the last flow run
 ```
 
 `make demo` netlists the leaf cells from xschem into build/ and runs the
-modulator bench through `signoff sim`. It takes about 20 to 30 minutes of one core.
+modulator bench through `signoff sim`. It takes about XXX minutes of one core.
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it
 installs what it needs, builds from source, runs `make test` and
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
@@ -192,12 +191,12 @@ so the modulator bench has `minutes = 60`.
 |---|---|
 | xschem | leaf cells and symbols |
 | spice | zh_int1, zh_int2 and zh_modulator |
-| benches | ngspice decks, one per figure family, and the scripts of the command benches (model, agreement, decimator) |
-| signoff | configurations (zap_hush, zh_ota), locked limits (copied unchanged), configuration parts by block family, pending list; crossings/ holds the corner crossings, outside CI |
+| benches | ngspice decks, one per figure family, and the scripts of the command benches (modulator, cds_offset, model, decimator) and of the long runs outside CI |
+| signoff | configurations (zap_hush, zh_ota), locked limits (copied unchanged), configuration parts by block family, pending list; crossings/ and runs/ hold the corner crossings and the long whole runs, outside CI |
 | layout | Magic Tcl script of zh_ota, its EXTBlock fix-up and its plot |
 | model, tb | real-number model of the modulator, decimator testbenches and the model's Icarus testbench |
 | rtl | zh_sinc3 |
 | flow | OpenROAD flow configuration and script of zh_sinc3 |
-| tools | loop equations, model runner, spectrum and SNDR, deck runner of the command benches, plots, datasheet tables |
+| tools | loop equations, restart runner of the whole-circuit transients and their figures, model runner, spectrum and SNDR, deck runner of the command benches, plots, datasheet tables |
 | tests | tests of the tools; tests/faults holds the planted faults |
 | doc | datasheet, design review, design failures, plots |

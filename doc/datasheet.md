@@ -68,7 +68,11 @@ in phi2. BS changes once a cycle, just after P1 falls.
 |---|---|---|
 | Cs1 | 3 pF | one 44.65 um MIM square |
 | Ci1 | 6 pF | two such squares |
-| Cs2, Cd2, Ci2 | 0.5, 0.25, 1 pF | two, one and four 12.86 um squares |
+| Cs2, Cd2, Ci2 | 0.5, 0.25, 2 pF | two, one and eight 12.86 um squares |
+
+Only the sign of y2 is used, so Ci2 is made large. c2 = 0.25 and b2 = 0.125
+keep y2 at about half of y1's swing without changing the ideal bitstream, and
+the load on int1 is the same as with the textbook 0.5 and 0.25.
 
 ## Blocks
 
@@ -80,7 +84,7 @@ in phi2. BS changes once a cycle, just after P1 falls.
 | zh_ota | folded cascode, PMOS common-source output with class-AB sinks (gates coupled to the first stage by 1 pF, held at IB by 50 kohm rhigh), 3 pF Miller, SC CMFB; drawn, 125.9 x 192.0 um | see the results table (ota1, ota2, int1_headroom, cmfb; extracted layout, bias from zh_bias) |
 | zh_comparator | StrongARM latch, NOR SR latch | decides 1 mV in 0.86 / 1.88 / 0.65 ns (comparator) |
 | zh_clockgen | cross-coupled NAND with capacitor delays | non-overlap 3.8 / 6.9 / 2.5 ns, early lead 2.0 / 3.7 / 1.3 ns (clockgen) |
-| zh_dac_logic | reset synchroniser and FRC in static flip-flops of our own (pass gates, weak keepers), DAC selects, BS buffer; 93 MOS | no overlap, forced reset decisions, one reset release (dac_logic) |
+| zh_dac_logic | reset synchroniser and FRC in static flip-flops of our own (pass gates, weak keepers), DAC selects, BS buffer; 93 MOS | no overlap, forced reset decisions, one reset release (dac_logic); 0.0023 / 0.00022 / 0.051 uA in reset (dac_reset) |
 
 These figures come from the block benches of the sign-off run named in the
 README. The bias_startup figures at a corner are those at its own supply and
