@@ -20,9 +20,7 @@ def main():
         return 1
     try:
         header, netlist, folder, _ = decks.signoff_environment("build/input_range")
-        run = restart.run(modulator.DECK, modulator.T_STOP, modulator.boundaries(), modulator.SAVES,
-                          folder / "chunks", header, netlist, overrides={"vin": vin})
-        rows, values = modulator.transistor_figures(run.waves)
+        run, rows, values = modulator.whole_run(folder / "chunks", header, netlist, vin)
         figures.write_cycles(folder / "cycles.txt", rows)
     except (decks.BenchError, restart.RunError, figures.FigureError) as failure:
         print(f"error: {failure}")

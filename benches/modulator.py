@@ -52,12 +52,22 @@ def transistor_figures(waves, cycles=CYCLES):
     return rows, values
 
 
+def whole_run(folder, header, netlist, vin=INPUT_V, chunked=True):
+    """The whole modulator at DC input vin, in chunks or (chunked False) in one run with
+    one step limit: the run, its counted decisions and figures."""
+    bounds = boundaries() if chunked else []
+    steps = restart.STEPS if chunked else restart.STEPS[:1]
+    run = restart.run(DECK, T_STOP, bounds, SAVES, folder, header, netlist, steps=steps,
+                      overrides={"vin": vin})
+    rows, values = transistor_figures(run.waves)
+    return run, rows, values
+
+
 def main():
     try:
         header, netlist, folder, seed = decks.signoff_environment("build/modulator")
         parameters, summary = decks.corner_parameters(header, netlist, folder / "blocks", seed=seed)
-        whole = restart.run(DECK, T_STOP, boundaries(), SAVES, folder / "chunks", header, netlist)
-        rows, values = transistor_figures(whole.waves)
+        whole, rows, values = whole_run(folder / "chunks", header, netlist)
         figures.write_cycles(folder / "cycles.txt", rows)
     except (decks.BenchError, restart.RunError, figures.FigureError) as failure:
         print(f"error: {failure}")

@@ -18,11 +18,7 @@ NEAR_TIE_V = 50e-6
 
 
 def whole_run(folder, header, netlist, chunked):
-    bounds = modulator.boundaries() if chunked else []
-    steps = restart.STEPS if chunked else restart.STEPS[:1]
-    run = restart.run(modulator.DECK, modulator.T_STOP, bounds, modulator.SAVES, folder, header, netlist,
-                      steps=steps)
-    rows, values = modulator.transistor_figures(run.waves)
+    run, rows, values = modulator.whole_run(folder, header, netlist, chunked=chunked)
     return rows, values, run.chunks, run.restarts, run.cpu_s
 
 
