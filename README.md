@@ -130,6 +130,59 @@ that saturates it, and its reset test runs in Icarus. flow/run.sh places and
 routes it with OpenROAD-flow-scripts and times it at the slow and fast Liberty
 corners with a 5% derate.
 
+## Restartable runs
+
+ngspice stops a transient for good at the first NaN iterate of the kit's
+compiled models, and that comes by chance, about once in a few hundred
+microseconds of simulated time, at any corner (doc/failures.rst). The
+whole-circuit benches therefore run their decks through tools/restart.py. It
+cuts a run into chunks of 32 cycles that end in mid phi2, away from any
+decision and from the RSTN release. Each chunk starts from `.ic` on every plain
+node at the end of the chunk before, without uic, so that the operating point
+with those nodes clamped sets the inner nodes of the compiled devices. Its
+PULSE and PWL sources and the `time` of its B sources are shifted to the
+chunk's own time origin. The end state is the last point of each plain node,
+and only the vectors that the bench measures are kept for the joined
+waveform. A chunk that stops with 'timestep too small' is rerun from the same
+state with the next of eight step limits (40 ns down to 19 ns for the
+modulator, 50 ns down to 22 ns for the offset deck), each restart is logged
+with its time and step, and the bench fails when the list runs out. The
+modulator and cds_offset benches print `restarts` and `chunks`.
+
+The runner was compared with the same deck in one run (`make
+restart-accuracy`, extracted zh_ota, 256 counted cycles on +0.2 V, both runs
+side by side on a machine with a load average of 7 to 11, before the reset
+repair of zh_dac_logic):
+
+| figure | typical | fast | aim |
+|---|---|---|---|
+| bitstream_mean, one run / chunked | 0.5 / 0.5 | 0.5 / 0.5 | the same |
+| rail_margin_v, one run / chunked | 0.35425 / 0.35426 | 0.36414 / 0.36414 | within 2 mV |
+| supply_uw, one run / chunked | 47.822 / 47.822 | 69.565 / 69.565 | within 0.5% |
+| y1 at the decisions, largest difference | 0.75 uV | 0.69 uV | within 10 uV |
+| y2 at the decisions, largest difference | 21.0 uV | 17.3 uV | within 10 uV |
+| y2 within 10 uV up to decision | 182 | 183 | 255 |
+| decisions with different bits | 0 of 256 | 0 of 256 | |
+| chunks, restarts | 10, 0 | 10, 0 | |
+| CPU of the whole run, one run / chunked | 33.4 / 33.2 min | 32.4 / 32.3 min | |
+
+No decision came within 50 uV of a tie (the least |y2| was 100 uV at
+typical and 96 uV at fast), so the states are compared over all 256. The y1
+difference jumps by 0.1 to 0.3 uV at some chunk starts, where the integration
+restarts with its first step, and stays below 0.8 uV. With the bits identical,
+int2 integrates those sub-microvolt differences without correction
+(c2 times their sum), so the y2 difference grows steadily through the run and
+passes 10 uV after decision 182 at typical and 183 at fast. The aim for y2 is therefore missed in the
+last 73 decisions. XXXREF
+Chunking added no measurable CPU time. A restart reruns the chunk from its
+start, so it costs the part of a chunk that had run, up to about 4 minutes at
+slow.
+
+On mismatch samples 1 and 2 at typical (`offset_chunking`), the offset bench
+cut once in mid phi2 of cycle 3 gave the offsets of the same deck in one run
+(-0.01586 and +0.01630 mV) within 0.0013 and 0.0024 uV, so every chunk of a
+run keeps its sample's mismatch draw.
+
 ## Running it
 
 The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem, Magic, KLayout and
