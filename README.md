@@ -178,10 +178,10 @@ Chunking added no measurable CPU time. A restart reruns the chunk from its
 start, so it costs the part of a chunk that had run, up to about 4 minutes at
 slow.
 
-On mismatch samples 1 and 2 at typical (`offset_chunking`), the offset bench
-cut once in mid phi2 of cycle 3 gave the offsets of the same deck in one run
-(-0.01586 and +0.01630 mV) within 0.0013 and 0.0024 uV, so every chunk of a
-run keeps its sample's mismatch draw.
+On mismatch samples 1 and 2 at typical (`offset_chunking`, before the int2 and
+reset changes), the offset bench cut once in mid phi2 of cycle 3 gave the
+offsets of the same deck in one run (-0.01586 and +0.01630 mV) within 0.0013
+and 0.0024 uV, so every chunk of a run keeps its sample's mismatch draw.
 
 ## Running it
 
