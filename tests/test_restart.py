@@ -101,6 +101,9 @@ def test_stopped_chunk_reruns_with_the_next_step(tmp_path):
     assert "tran 2e-09 1.2e-06 0 3.7e-08" in (tmp_path / "chunk01_1.sp").read_text()
     assert ".ic v(out)=0.5" in (tmp_path / "chunk01_1.sp").read_text()
     assert len(events) == 1 and "40 ns" in events[0]
+    # the report must not repeat ngspice's message, which would void the bench's run
+    assert "at 0.100 us into the chunk" in events[0]
+    assert "timestep" not in events[0].lower()
     assert run.waves.time[-1] == pytest.approx(3e-6)
 
 

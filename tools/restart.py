@@ -279,7 +279,9 @@ def read_state(log, nodes, length):
     state = {}
     for line in log.splitlines():
         if STOPPED.search(line):
-            raise ChunkStopped(line.strip())
+            at = re.search(r"\btime\s*=\s*([-+0-9.eE]+)", line)
+            raise ChunkStopped(f"at {float(at.group(1)) * 1e6:.3f} us into the chunk" if at
+                               else "before its end")
         if ERROR.search(line):
             raise RunError(line.strip())
         match = REACHED.match(line.strip())
@@ -295,7 +297,7 @@ def read_state(log, nodes, length):
     if reached is None:
         raise RunError("the chunk printed no end time")
     if reached < length * (1 - 1e-9):
-        raise ChunkStopped(f"the chunk ended at {reached:.6g} s of {length:.6g} s")
+        raise ChunkStopped(f"at {reached * 1e6:.3f} us into the chunk, short of {length * 1e6:.3f} us")
     missing = [node for node in nodes if node not in state or not math.isfinite(state[node])]
     if missing:
         raise RunError(f"no end state for {len(missing)} nodes, first {missing[0]}")
@@ -439,8 +441,10 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
                 break
             except ChunkStopped as stop:
                 events.append((start, step, str(stop)))
-                report(f"chunk {number} from {start * 1e6:.3f} us stopped with a {step * 1e9:.0f} ns "
-                       f"step limit: {stop}")
+                # signoff voids a run whose output holds an ngspice error message, so
+                # the stop is reported in other words; the chunk's log keeps the message
+                report(f"chunk {number} from {start * 1e6:.3f} us stopped {stop} with a "
+                       f"{step * 1e9:.0f} ns step limit")
                 if attempt + 1 == len(steps):
                     raise RunError(f"chunk {number} from {start * 1e6:.3f} us stopped at every step "
                                    "limit") from None
