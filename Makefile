@@ -59,8 +59,7 @@ crossings: netlists layout
 	exit $$status
 
 # Long whole-circuit runs outside CI: the restart runner against the deck in one run
-# (the modulator at typical and fast, the offset bench on two mismatch samples), two
-# uninterrupted runs with the first two step limits as the simulator's own spread, and
+# (the modulator at typical and fast, the offset bench on two mismatch samples), and
 # the modulator at DC inputs up to +-0.35 V at every corner
 RUNS := signoff/runs/zap_hush_runs.toml
 
@@ -69,7 +68,6 @@ restart-accuracy: netlists layout
 		--out build/runs/restart_accuracy
 	signoff sim $(RUNS) offset_chunking --corner typ_1p20V_27C --samples 2 -j 1 \
 		--out build/runs/offset_chunking
-	signoff sim $(RUNS) step_reference --corner typ_1p20V_27C --out build/runs/step_reference
 
 input-range: netlists layout
 	signoff sim $(RUNS) input_range --corner typ_1p20V_27C,slow_1p08V_0C,fast_1p32V_70C -j 6 \

@@ -52,12 +52,11 @@ def transistor_figures(waves, cycles=CYCLES):
     return rows, values
 
 
-def whole_run(folder, header, netlist, vin=INPUT_V, chunked=True, step=None):
+def whole_run(folder, header, netlist, vin=INPUT_V, chunked=True):
     """The whole modulator at DC input vin, in chunks or (chunked False) in one run with
-    one step limit (the first of the list, or step): the run, its counted decisions and
-    figures."""
+    the first step limit: the run, its counted decisions and figures."""
     bounds = boundaries() if chunked else []
-    steps = restart.STEPS if chunked else [step or restart.STEPS[0]]
+    steps = restart.STEPS if chunked else restart.STEPS[:1]
     run = restart.run(DECK, T_STOP, bounds, SAVES, folder, header, netlist, steps=steps,
                       overrides={"vin": vin})
     rows, values = transistor_figures(run.waves)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The modulator deck (or with --offset the offset deck) in restartable chunks against the
-same deck in one run. With --reference, two uninterrupted runs of the modulator deck with
-the first two step limits, as a measure of the simulator's own reproducibility."""
+same deck in one run."""
 
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -18,8 +17,8 @@ from tools import decks, figures, restart  # noqa: E402
 NEAR_TIE_V = 50e-6
 
 
-def whole_run(folder, header, netlist, chunked, step=None):
-    run, rows, values = modulator.whole_run(folder, header, netlist, chunked=chunked, step=step)
+def whole_run(folder, header, netlist, chunked):
+    run, rows, values = modulator.whole_run(folder, header, netlist, chunked=chunked)
     return rows, values, run.chunks, run.restarts, run.cpu_s
 
 
@@ -60,22 +59,17 @@ def main():
         return offset(header, netlist, folder)
     try:
         header, netlist, folder, _ = decks.signoff_environment("build/restart_accuracy")
-        if "--reference" in sys.argv[1:]:
-            cases = [("whole", False, restart.STEPS[0]), ("whole_second_step", False, restart.STEPS[1])]
-            labels = ("first_step", "second_step")
-        else:
-            cases = [("whole", False, None), ("chunks", True, None)]
-            labels = ("whole", "chunked")
+        cases = [("whole", False), ("chunks", True)]
         with ProcessPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(whole_run, folder / name, header, netlist, chunked, step)
-                    for name, chunked, step in cases]
+            jobs = [pool.submit(whole_run, folder / name, header, netlist, chunked)
+                    for name, chunked in cases]
             whole, chunked = [job.result() for job in jobs]
     except (restart.RunError, figures.FigureError) as failure:
         print(f"error: {failure}")
         return 1
 
     tie, y1, y2, bits = compare(whole[0], chunked[0])
-    for label, result in zip(labels, (whole, chunked)):
+    for label, result in (("whole", whole), ("chunked", chunked)):
         for name, value in result[1].items():
             print(f"{label}_{name} = {value:.6g}")
         print(f"{label}_chunks = {result[2]}")
