@@ -173,7 +173,11 @@ restarts with its first step, and stays below 0.8 uV. With the bits identical,
 int2 integrates those sub-microvolt differences without correction
 (c2 times their sum), so the y2 difference grows steadily through the run and
 passes 10 uV after decision 182 at typical and 183 at fast. The aim for y2 is therefore missed in the
-last 73 decisions. XXXREF
+last 73 decisions. A reference with two uninterrupted typical runs at 40 and
+37 ns step limits (commit ced2c4c, after the int2 and reset changes) gave no
+figure, because both stopped by chance, at 455.5 and 129.4 us. The review that
+first restarted this deck found the step limit alone to move y1 and y2 by
+1.6 uV within 14 decisions, more than the runner's y1 difference here.
 Chunking added no measurable CPU time. A restart reruns the chunk from its
 start, so it costs the part of a chunk that had run, up to about 4 minutes at
 slow.
