@@ -290,7 +290,9 @@ chance stop of the whole-circuit transient got a fix of its own.
        int1 is unchanged. OTA2's phase margin moved from 82.2 to 80.9 degrees
        at typical (77.8 at fast) with its larger feedback factor, and the
        model's peak SNDR at typical from 80.3 to 80.2 dB with the same seeds.
-     - input-range run (make input-range, XXX), ota2 bench, model bench,
+     - input-range run (make input-range: least rail margin 0.199 V at slow,
+       +0.35 V, 0.337 V at typical and 0.346 V at fast over +-0.35 V), ota2
+       bench, model bench,
        modulator bench (row integrator_headroom)
    * - S1
      - The whole-circuit transient stops for good at the first NaN iterate of

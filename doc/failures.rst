@@ -487,6 +487,14 @@ and with one attempt in three stopping by chance, four limits would leave each
 of the 30 whole-run chunks and 160 offset chunks of a sign-off run about a 1%
 chance of running out, so a few runs in every sign-off would have failed. XXX
 
+**Restart reports voided the runs.** The runner first reported each restart
+with ngspice's own message ('Timestep too small' and the node), and signoff
+voids a run whose output holds an ngspice error. The modulator bench at slow
+(3 restarts) and both slow input-range runs (4 restarts each) printed all
+their figures and were still reported as giving no value. The report now says
+where the chunk stopped and with which step limit, and the chunk's log keeps
+ngspice's message. A test checks that the report holds no such message.
+
 **Chunks of one run read two circuits.** The first runner passed the deck's
 own .include lines to each chunk, so ngspice read spice/zh_int2.spice again at
 every chunk. A change to that file while the accuracy runs were going would

@@ -25,7 +25,7 @@ CLK ──► zh_clockgen ──► P1 P1E P2 P2E STROBE (and complements)     z
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| INP, INN | input | differential input, common mode 0.6 V, full scale 0.8 Vpp differential |
+| INP, INN | input | differential input, common mode 0.6 V, full scale 0.8 Vpp differential, DC up to +-0.35 V (see Input range) |
 | VREFP, VREFN | input | references from the bench, 0.8 V and 0.4 V |
 | VCM | input | common-mode reference from the bench, 0.6 V |
 | CLK | input | 256 kHz, 50% duty; phi1 while high |
@@ -114,6 +114,31 @@ end of the loop, where the noise shaping of two integrators divides it, so it
 is not a figure of the converter. The OTA1 supply current of 24.33 uA in one
 typical sample is above the 24 uA of the ota1_supply_current row, which the
 specification's power budget sets for the nominal run (22.19 uA).
+
+## Input range
+
+The input range is +-0.35 V differential DC (0.875 of full scale), over which
+both integrators keep at least 150 mV from either rail at every corner. The
+whole modulator was run at +-0.35 V at each corner from reset for the 256
+counted cycles of the modulator bench (`make input-range`, restartable chunks,
+extracted zh_ota, with Ci2 at 2 pF and the reset repair of zh_dac_logic):
+
+| corner | input | least rail margin | bitstream mean (ideal) | y1 at the decisions | y2 at the decisions | restarts |
+|---|---|---|---|---|---|---|
+| typical | -0.35 V | 0.346 V | -0.875 (-0.875) | -0.400 to +0.053 V | -0.310 to +0.056 V | 0 |
+| typical | +0.35 V | 0.337 V | +0.875 (+0.875) | -0.053 to +0.402 V | -0.045 to +0.318 V | 0 |
+| slow | -0.35 V | 0.234 V | -0.875 (-0.875) | -0.401 to +0.052 V | -0.311 to +0.059 V | 4 |
+| slow | +0.35 V | 0.199 V | +0.875 (+0.875) | -0.084 to +0.437 V | -0.062 to +0.417 V | 4 |
+| fast | -0.35 V | 0.346 V | -0.875 (-0.875) | -0.385 to +0.035 V | -0.294 to +0.053 V | 0 |
+| fast | +0.35 V | 0.348 V | +0.875 (+0.875) | -0.070 to +0.423 V | -0.060 to +0.377 V | 0 |
+
+y1 and y2 are differential. Before Ci2 was doubled, +0.35 V at slow drove y2
+to 0.77 V differential and y2p to 47 mV from the rail. Between these inputs,
++0.2 V is the modulator bench's own case at every corner (results table).
+The runs at +-0.3 V that `make input-range` also holds were not run. The two
+slow runs gave their figures in their logs, but `signoff sim` voided them,
+because the runner then still repeated ngspice's stop message in its report
+of each restart.
 
 ## Noise
 
