@@ -73,7 +73,7 @@ the pending entry that stands for it.
        gain from the paper's equations (4) to (7). The model bench prints the y1
        and y2 ranges. tools/loop.py runs the plan's equations with this ordering.
      - tests/test_model.py (the ideal model equals tools/loop.py bit for bit),
-       model bench (printed y1 and y2 ranges), agreement bench (row
+       model bench (printed y1 and y2 ranges), modulator bench (row
        model_agreement, with the y1 and y2 of both runs at the decisions)
    * - 7
      - Gaps of 50 and 20 ns and two 10 ns early phases from standard-cell delays
@@ -94,9 +94,9 @@ the pending entry that stands for it.
        synchronised release. The flag FRC in zh_dac_logic forces d = -1 for every
        decision taken while reset was asserted, so no metastable decision reaches a
        DAC.
-     - modulator bench (rows conversion_typ, conversion, integrator_headroom and
-       dac_overlap), dac_logic bench, agreement bench (the model counts the same
-       window from the same cleared state, row model_agreement)
+     - modulator bench (rows conversion_typ, conversion, integrator_headroom,
+       dac_overlap and model_agreement, the model counting the same window
+       from the same cleared state), dac_logic bench
    * - 9
      - The start-up rows could not see a start-up branch that never switches off.
        At fast and hot the core's long-channel NMOS gate sits near 0.1 to 0.2 V, a
@@ -176,7 +176,7 @@ The findings and what was done with them:
        they are never both high, and the whole run measures the DAC overlap. A
        1 uV decision at slow has not been run.
      - comparator bench (row comparator_both_high), modulator bench (row
-       dac_overlap, open at slow and fast with the whole-run stop)
+       dac_overlap)
    * - R2
      - The release of RST races the phase edges; the forced count needs P1 to be
        the CLK-high phase. The release should be swept over a CLK period.
