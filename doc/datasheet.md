@@ -128,17 +128,20 @@ extracted zh_ota, with Ci2 at 2 pF and the reset repair of zh_dac_logic):
 | typical | -0.35 V | 0.346 V | -0.875 (-0.875) | -0.400 to +0.053 V | -0.310 to +0.056 V | 0 |
 | typical | +0.35 V | 0.337 V | +0.875 (+0.875) | -0.053 to +0.402 V | -0.045 to +0.318 V | 0 |
 | slow | -0.35 V | 0.234 V | -0.875 (-0.875) | -0.401 to +0.052 V | -0.311 to +0.059 V | 4 |
+| slow | -0.3 V | 0.249 V | -0.75 (-0.75) | -0.384 to +0.084 V | -0.183 to +0.066 V | 1 |
+| slow | +0.3 V | 0.218 V | +0.75 (+0.75) | -0.091 to +0.410 V | -0.069 to +0.220 V | 2 |
 | slow | +0.35 V | 0.199 V | +0.875 (+0.875) | -0.084 to +0.437 V | -0.062 to +0.417 V | 4 |
 | fast | -0.35 V | 0.346 V | -0.875 (-0.875) | -0.385 to +0.035 V | -0.294 to +0.053 V | 0 |
 | fast | +0.35 V | 0.348 V | +0.875 (+0.875) | -0.070 to +0.423 V | -0.060 to +0.377 V | 0 |
 
 y1 and y2 are differential. Before Ci2 was doubled, +0.35 V at slow drove y2
-to 0.77 V differential and y2p to 47 mV from the rail. Between these inputs,
-+0.2 V is the modulator bench's own case at every corner (results table).
-The runs at +-0.3 V that `make input-range` also holds were not run. The two
-slow runs gave their figures in their logs, but `signoff sim` voided them,
+to 0.77 V differential and y2p to 47 mV from the rail. +0.2 V is the modulator
+bench's own case at every corner (results table). `make input-range` also
+holds +-0.3 V at typical and fast, which were not run. The slow runs at
++-0.35 V gave their figures in their logs, but `signoff sim` voided them,
 because the runner then still repeated ngspice's stop message in its report
-of each restart.
+of each restart. The slow runs at +-0.3 V ran after that was mended, with the
+modulator bench's sign-off run beside them.
 
 ## Noise
 
