@@ -119,8 +119,8 @@ specification's power budget sets for the nominal run (22.19 uA).
 
 The input range is +-0.35 V differential DC (0.875 of full scale), over which
 both integrators keep at least 150 mV from either rail at every corner. The
-whole modulator was run at +-0.35 V at each corner from reset for the 256
-counted cycles of the modulator bench (`make input-range`, restartable chunks,
+whole modulator was run at +-0.35 V at each corner, and at +-0.3 V at slow,
+from reset for the 256 counted cycles of the modulator bench (`make input-range`, restartable chunks,
 extracted zh_ota, with Ci2 at 2 pF and the reset repair of zh_dac_logic):
 
 | corner | input | least rail margin | bitstream mean (ideal) | y1 at the decisions | y2 at the decisions | restarts |
