@@ -480,12 +480,17 @@ operating point with those nodes clamped sets the inner nodes of the compiled
 devices) gave y1 and y2 of the uninterrupted run within 0.5 uV at the
 following decisions. tools/restart.py now runs the modulator and offset decks
 in chunks of 32 cycles that end in mid phi2 and reruns a stopped chunk from the
-same state with the next of eight step limits, from 40 ns down to 19 ns in
-3 ns steps (50 ns down to 22 ns in 4 ns steps for the offset deck). The first
-list had four limits. At slow two of the first four chunk attempts stopped,
-and with one attempt in three stopping by chance, four limits would leave each
-of the 30 whole-run chunks and 160 offset chunks of a sign-off run about a 1%
-chance of running out, so a few runs in every sign-off would have failed. XXX
+same state with the next step limit of a fixed list. The first list had four
+limits, 40 to 31 ns (50 to 38 ns for the offset deck). At slow two of the first
+four chunk attempts stopped, and with one attempt in three stopping by chance
+four limits would leave each of the 30 whole-run chunks and 160 offset chunks
+of a sign-off run about a 1% chance of running out. With eight limits, down to
+19 ns, the sign-off run of 6a04c37 completed every whole run and offset
+sample, but one slow chunk stopped at the same rising CLK edge (824.688 us)
+with every limit from 40 to 25 ns and ran through at 22 ns. At an edge the
+steps are set by the breakpoint more than by the limit, so a stop there can
+repeat, and the list now goes on to 10 ns (eleven limits, 50 to 10 ns for the
+offset deck). XXX
 
 **Restart reports voided the runs.** The runner first reported each restart
 with ngspice's own message ('Timestep too small' and the node), and signoff

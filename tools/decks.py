@@ -27,7 +27,7 @@ OFFSET_START = 20e-6
 OFFSET_CYCLES = 7
 # With a 50 ns step limit the offset agreed within 0.5 uV with a run at 10 ns and
 # reltol = 1e-5 (slow, one mismatch sample), at half the CPU time.
-OFFSET_STEPS = (50e-9, 46e-9, 42e-9, 38e-9, 34e-9, 30e-9, 26e-9, 22e-9)
+OFFSET_STEPS = (50e-9, 46e-9, 42e-9, 38e-9, 34e-9, 30e-9, 26e-9, 22e-9, 18e-9, 14e-9, 10e-9)
 OFFSET_SAVES = ["v(y1p)", "v(y1n)", "v(s1p)", "v(s1n)", "v(ib1)", "v(vdd)"]
 
 # ngspice reports a recovered operating point as a warning, which is not a failure

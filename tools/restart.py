@@ -20,9 +20,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 
 # Step limits in seconds, tried in turn on a chunk that stops. At slow about one
-# chunk attempt in three stops by chance, so eight limits leave a chunk about a
-# 1e-4 chance of running out of them.
-STEPS = (40e-9, 37e-9, 34e-9, 31e-9, 28e-9, 25e-9, 22e-9, 19e-9)
+# chunk attempt in three stops by chance, but a stop at a CLK edge can repeat
+# over several limits (one held from 40 to 25 ns and ran at 22 ns), so the list
+# goes on to 10 ns.
+STEPS = (40e-9, 37e-9, 34e-9, 31e-9, 28e-9, 25e-9, 22e-9, 19e-9, 16e-9, 13e-9, 10e-9)
 PRINT_STEP = 2e-9
 
 STOPPED = re.compile(r"timestep too small", re.IGNORECASE)

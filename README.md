@@ -144,8 +144,8 @@ PULSE and PWL sources and the `time` of its B sources are shifted to the
 chunk's own time origin. The end state is the last point of each plain node,
 and only the vectors that the bench measures are kept for the joined
 waveform. A chunk that stops with 'timestep too small' is rerun from the same
-state with the next of eight step limits (40 ns down to 19 ns for the
-modulator, 50 ns down to 22 ns for the offset deck), each restart is logged
+state with the next of eleven step limits (40 ns down to 10 ns for the
+modulator, 50 ns down to 10 ns for the offset deck), each restart is logged
 with its time and step, and the bench fails when the list runs out. The
 modulator and cds_offset benches print `restarts` and `chunks`.
 
