@@ -490,7 +490,10 @@ sample, but one slow chunk stopped at the same rising CLK edge (824.688 us)
 with every limit from 40 to 25 ns and ran through at 22 ns. At an edge the
 steps are set by the breakpoint more than by the limit, so a stop there can
 repeat, and the list now goes on to 10 ns (eleven limits, 50 to 10 ns for the
-offset deck). XXX
+offset deck). In the sign-off run of 6a04c37 every whole run and every offset
+sample gave its figures: the modulator took no restart at typical and fast and
+8 at slow (conversion 0.500, rail margin 0.233 V, no DAC overlap, model
+agreement 0), and 4 of the 80 offset samples took one restart each.
 
 **Restart reports voided the runs.** The runner first reported each restart
 with ngspice's own message ('Timestep too small' and the node), and signoff
