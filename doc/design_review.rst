@@ -303,9 +303,9 @@ chance stop of the whole-circuit transient got a fix of its own.
      - tools/restart.py runs the modulator and offset decks in chunks that
        restart from the node voltages at the end of the chunk before, and
        reruns a stopped chunk from the same state with the next step limit of
-       a fixed list (eleven limits, 40 down to 10 ns). In the sign-off run of
-       6a04c37 the modulator took 0, 8 and 0 restarts at typical, slow and
-       fast, and 4 of the 80 offset samples one each, and every locked row had
-       its value at every corner.
+       a fixed list (eleven limits, 40 down to 10 ns). In the sign-off runs of
+       6a04c37 (eight limits) and 6189634 (eleven) the modulator took 0, 8 and
+       0 restarts at typical, slow and fast, and 4 of the 80 offset samples one
+       each, and every locked row had its value at every corner.
      - modulator and cds_offset benches (figures restarts and chunks), make
        restart-accuracy

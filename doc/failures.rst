@@ -485,15 +485,16 @@ limits, 40 to 31 ns (50 to 38 ns for the offset deck). At slow two of the first
 four chunk attempts stopped, and with one attempt in three stopping by chance
 four limits would leave each of the 30 whole-run chunks and 160 offset chunks
 of a sign-off run about a 1% chance of running out. With eight limits, down to
-19 ns, the sign-off run of 6a04c37 completed every whole run and offset
-sample, but one slow chunk stopped at the same rising CLK edge (824.688 us)
+19 ns, the sign-off run of 6a04c37 gave every whole run and every offset
+sample its figures: the modulator took no restart at typical and fast and 8 at
+slow (conversion 0.500, rail margin 0.233 V, no DAC overlap, model agreement
+0), and 4 of the 80 offset samples took one restart each. Six of the slow
+restarts were one chunk that stopped at the same rising CLK edge (824.688 us)
 with every limit from 40 to 25 ns and ran through at 22 ns. At an edge the
 steps are set by the breakpoint more than by the limit, so a stop there can
 repeat, and the list now goes on to 10 ns (eleven limits, 50 to 10 ns for the
-offset deck). In the sign-off run of 6a04c37 every whole run and every offset
-sample gave its figures: the modulator took no restart at typical and fast and
-8 at slow (conversion 0.500, rail margin 0.233 V, no DAC overlap, model
-agreement 0), and 4 of the 80 offset samples took one restart each.
+offset deck). The sign-off run of 6189634 with that list gave the same
+restarts and figures, the same chunk again running through at 22 ns.
 
 **Restart reports voided the runs.** The runner first reported each restart
 with ngspice's own message ('Timestep too small' and the node), and signoff
