@@ -33,7 +33,8 @@ rclk clk_src clk 50
 vrstn rstn_src 0 pwl(0 0 155.74u 0 155.742u {vsupply})
 rrstn rstn_src rstn 50
 
-xmod inp inn vrefp vrefn vcm clk rstn bs vdd vss zh_modulator
+* power-down held off
+xmod inp inn vrefp vrefn vcm clk rstn vss bs vdd vss zh_modulator
 
 * BS drives a logic input
 xload bs_load bs vdd vss sg13g2_inv_1

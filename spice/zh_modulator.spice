@@ -1,9 +1,9 @@
 * zh_modulator: second-order switched-capacitor sigma-delta modulator
 
-.subckt zh_modulator INP INN VREFP VREFN VCM CLK RSTN BS VDD VSS
+.subckt zh_modulator INP INN VREFP VREFN VCM CLK RSTN PD BS VDD VSS
 
-xbias ib1 ib2 VDD VSS zh_bias
-xclk CLK p1 p1b p2 p2b p1e p1eb p2e p2eb strobe VDD VSS zh_clockgen
+xbias ib1 ib2 PD VDD VSS zh_bias
+xclk CLK PD p1 p1b p2 p2b p1e p1eb p2e p2eb strobe VDD VSS zh_clockgen
 
 xint1 INP INN y1p y1n VREFP VREFN VCM ib1 p1 p1b p1e p1eb p2 p2b
 + s1p s1pb s1n s1nb rst rstb VDD VSS zh_int1
@@ -13,7 +13,7 @@ xint2 y1p y1n y2p y2n VREFP VREFN VCM ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 
 xcmp y2p y2n strobe dp dn q qb VDD VSS zh_comparator
 
-xlogic CLK RSTN dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
+xlogic CLK RSTN PD dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
 + rst rstb BS VDD VSS zh_dac_logic
 
 * wire loads of the integrator outputs across the core

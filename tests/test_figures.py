@@ -128,3 +128,50 @@ def test_cycles_file_round_trip(tmp_path):
     rows = [(0, 0.01, -0.02, 1), (1, -0.03, 0.04, 0)]
     figures.write_cycles(tmp_path / "cycles.txt", rows)
     assert read_cycles(tmp_path / "cycles.txt", 2) == rows
+
+
+def supply_run(levels, step=1e-6):
+    """i(vdd) that draws each of levels (A) for 10 us in turn."""
+    current = np.repeat(np.asarray(levels, dtype=float), 10)
+    time = np.arange(current.size) * step
+    return named(time, {"i(vdd)": -current})
+
+
+def test_settled_supply_reads_the_last_window():
+    run = supply_run([5e-6, 1e-7, 1e-7, 1e-7])
+    mean, change = figures.settled_supply(run, "i(vdd)", 0.0, 39e-6, 20e-6, 18e-6)
+    assert mean == pytest.approx(1e-7)
+    assert change == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels, sign", [([1e-7, 1e-7, 1e-7, 2e-7], 1), ([1e-7, 1e-7, 1e-7, 0.5e-7], -1)])
+def test_settled_supply_shows_a_drift(levels, sign):
+    mean, change = figures.settled_supply(supply_run(levels), "i(vdd)", 0.0, 39e-6, 20e-6, 19e-6)
+    assert sign * change > 0.2
+
+
+def test_settled_supply_refuses_a_short_state_or_no_current():
+    run = supply_run([1e-7, 1e-7, 1e-7, 1e-7])
+    with pytest.raises(figures.FigureError):
+        figures.settled_supply(run, "i(vdd)", 20e-6, 39e-6, 20e-6, 10e-6)
+    with pytest.raises(figures.FigureError):
+        figures.settled_supply(supply_run([-1e-7] * 4), "i(vdd)", 0.0, 39e-6, 20e-6, 10e-6)
+    with pytest.raises(RunError):
+        figures.settled_supply(run, "i(vss)", 0.0, 39e-6, 20e-6, 10e-6)
+
+
+def test_decision_differences_count_and_first():
+    rows = [(n, 0.0, 0.0, bit) for n, bit in enumerate([1, 0, 0, 1, 1])]
+    assert figures.decision_differences(rows, [1, -1, -1, 1, 1]) == (0, 5)
+    assert figures.decision_differences(rows, [1, -1, 1, 1, -1]) == (2, 2)
+    assert figures.decision_differences(rows, [-1, 1, 1, -1, -1]) == (5, 0)
+
+
+def test_decision_differences_refuse_a_short_or_garbled_sequence():
+    rows = [(n, 0.0, 0.0, bit) for n, bit in enumerate([1, 0, 0])]
+    with pytest.raises(figures.FigureError):
+        figures.decision_differences(rows, [1, -1])
+    with pytest.raises(figures.FigureError):
+        figures.decision_differences(rows, [1, 0, -1])
+    with pytest.raises(figures.FigureError):
+        figures.decision_differences([], [])

@@ -123,3 +123,33 @@ def cds_offset(waves, supply, start, period=PERIOD):
 
     step = y1(start + 7 * period - 10e-9) - y1(start + 3 * period - 10e-9)
     return step / (4 * A1) * 1e3
+
+
+def settled_supply(waves, name, start, stop, settle, width):
+    """Mean current drawn through a supply source over the last width of [start, stop].
+
+    The window must begin at least settle after start. Returns the mean (positive
+    when drawn, as i(vdd) is negative then) and the change from the first half of
+    the window to the second, relative to the mean.
+    """
+    if stop - start < settle + width:
+        raise FigureError(f"{(stop - start) * 1e6:.3g} us is too short to settle for "
+                          f"{settle * 1e6:.3g} us and average over {width * 1e6:.3g} us")
+    middle = stop - width / 2
+    first = -average(waves, name, stop - width, middle)
+    second = -average(waves, name, middle, stop)
+    mean = (first + second) / 2
+    if mean <= 0:
+        raise FigureError(f"{name} delivers no current from {stop - width:.6g} to {stop:.6g} s")
+    return mean, (second - first) / mean
+
+
+def decision_differences(rows, decisions):
+    """Counted decisions (rows of counted_cycles) against an ideal +1/-1 sequence:
+    how many differ, and the first that does (len(decisions) when none)."""
+    if len(rows) != len(decisions) or not rows:
+        raise FigureError(f"{len(rows)} decisions to compare with {len(decisions)} ideal ones")
+    if any(value not in (1, -1) for value in decisions):
+        raise FigureError("the ideal sequence holds a value other than +1 or -1")
+    different = [n for n, (row, wanted) in enumerate(zip(rows, decisions)) if 2 * row[3] - 1 != wanted]
+    return len(different), (different[0] if different else len(decisions))

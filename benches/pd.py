@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Whole modulator through power-down in restartable chunks: supply current in power-down
+(supply) and the decisions after it against the ideal loop (resume)."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools import decks, figures, loop, restart  # noqa: E402
+
+DECK = ROOT / "benches" / "pd.sp"
+CHUNK_CYCLES = 32
+COMPARED = 32
+SETTLE = 20e-6
+WINDOW = 20e-6
+# the window stops short of the next event's edge
+GUARD = 0.2e-6
+
+OUTPUTS = ["v(xmod.y1p)", "v(xmod.y1n)", "v(xmod.y2p)", "v(xmod.y2n)"]
+SAVES = ["v(bs)", "v(vdd)", "v(pd)", "v(xmod.rst)", "i(vdd)"] + OUTPUTS
+
+
+def timing(vdd):
+    """Event times of the deck, in seconds, from its own .param lines."""
+    values = restart.read_parameters(DECK.read_text().splitlines(), {"vdd": vdd})
+    events = ("release1", "enter", "stophigh", "stoplow", "resume", "leave", "release2")
+    times = {name: values["tclk"] + values[name] * values["period"] for name in events}
+    times["tclk"], times["period"], times["vin"] = values["tclk"], values["period"], values["vin"]
+    return times
+
+
+def boundaries(times, t_stop):
+    """Chunk ends in mid phi2 every CHUNK_CYCLES cycles, clear of the deck's events."""
+    ends = []
+    k = CHUNK_CYCLES
+    while times["tclk"] + (k + 0.75) * times["period"] < t_stop:
+        end = times["tclk"] + (k + 0.75) * times["period"]
+        if all(abs(end - times[name]) > times["period"] for name in
+               ("release1", "enter", "stophigh", "stoplow", "resume", "leave", "release2")):
+            ends.append(end)
+        k += CHUNK_CYCLES
+    return ends
+
+
+def supply_figures(waves, times):
+    """Settled supply current in power-down with CLK running, stopped high and stopped low."""
+    states = {"running": ("enter", "stophigh"), "stopped_high": ("stophigh", "stoplow"),
+              "stopped_low": ("stoplow", "resume")}
+    values, changes = {}, []
+    for state, (first, last) in states.items():
+        mean, change = figures.settled_supply(waves, "i(vdd)", times[first], times[last] - GUARD,
+                                              SETTLE, WINDOW)
+        values[f"idd_{state}_ua"] = mean * 1e6
+        changes.append(change)
+    values["idd_max_ua"] = max(values.values())
+    values["idd_window_change"] = max(changes, key=abs)
+    return values
+
+
+def resume_figures(waves, times):
+    """Decisions after the second release against tools/loop.py from the cleared state."""
+    half = waves.at("v(vdd)", times["enter"]) / 2
+    t_first = figures.release_time(waves, "v(xmod.rst)", half)
+    if t_first < times["release2"]:
+        raise figures.FigureError("the synchronised reset never ended after power-down")
+    rows = figures.counted_cycles(waves, t_first, COMPARED, half)
+    decisions, _, y2 = loop.run(times["vin"] / loop.REFERENCE_V, COMPARED)
+    errors, first = figures.decision_differences(rows, decisions)
+    return {
+        "resume_errors": errors,
+        "first_different_decision": first,
+        "ideal_y2_least_mv": min(abs(value) for value in y2) * loop.REFERENCE_V * 1e3,
+        "y2_least_mv": min(abs(row[1]) for row in rows) * 1e3,
+        "pd_release_us": (t_first - times["leave"]) * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("part", choices=("supply", "resume"))
+    args = parser.parse_args(argv)
+
+    try:
+        header, netlist, folder, _ = decks.signoff_environment(f"build/pd_{args.part}")
+        # the supply only enters the deck's levels, not its event times
+        times = timing(float(os.environ.get("SIGNOFF_VDD") or 1.2))
+        if args.part == "supply":
+            t_stop = times["resume"]
+        else:
+            t_stop = times["release2"] + (COMPARED + 3.25) * times["period"]
+        run = restart.run(DECK, t_stop, boundaries(times, t_stop), SAVES, folder / "chunks", header, netlist)
+        values = supply_figures(run.waves, times)
+        if args.part == "resume":
+            values.update(resume_figures(run.waves, times))
+    except (decks.BenchError, restart.RunError, figures.FigureError) as failure:
+        print(f"error: {failure}")
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"restarts = {run.restarts}")
+    print(f"chunks = {run.chunks}")
+    print(f"whole_run_cpu_min = {run.cpu_s / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
