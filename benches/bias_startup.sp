@@ -8,7 +8,7 @@ vramp supply 0 pwl(0 0 {tramp} {vsupply})
 rsupply supply vdd 10
 vss vss 0 0
 
-xdut ib1 ib2 vdd vss zh_bias
+xdut ib1 ib2 vss vdd vss zh_bias
 
 * op-amp bias inputs, as in zh_ota
 vib1 ib1 load1 0

@@ -36,7 +36,7 @@ vrstn rstn_src 0 pwl(0 0 {start + period/4} 0 {start + period/4 + 2n} {vsupply})
 rclk clk_src clk 50
 rrstn rstn_src rstn 50
 
-xbias ib1 ib2 vdd vss zh_bias
+xbias ib1 ib2 vss vdd vss zh_bias
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
 xint1 inp inn y1p y1n vrefp vrefn vcm ib1 p1 p1b p1e p1eb p2 p2b

@@ -29,7 +29,7 @@ rp2b p2b_s p2b 50
 
 vdda vdda 0 pwl(0 0 2u {vsupply})
 * bias from zh_bias; IB2 goes into an OTA2-like input diode
-xbias ib ib2 vdd vss zh_bias
+xbias ib ib2 vss vdd vss zh_bias
 xload2 ib2 ib2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vcm_src vcm_s 0 0.6
 rcm vcm_s vcm 50

@@ -40,7 +40,7 @@ vinn inn_src 0 {0.6 - vin/2}
 rinp inp_src inp 10k
 rinn inn_src inn 10k
 
-xbias ib1 ib2 vdd vss zh_bias
+xbias ib1 ib2 vss vdd vss zh_bias
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
 xint1 inp inn y1p y1n vrefp vrefn vcm ib1 p1 p1b p1e p1eb p2 p2b

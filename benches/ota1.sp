@@ -17,7 +17,7 @@ vdda vdda 0 {vsupply}
 
 * bias from zh_bias on its own supply, so vdda carries the op-amp's current alone
 vddb vddb 0 {vsupply}
-xbias ib ib2 vddb vss zh_bias
+xbias ib ib2 vss vddb vss zh_bias
 xib2 ib2 ib2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * references and input, each through its source resistance

@@ -18,7 +18,7 @@ vdda vdda 0 {vsupply}
 
 * bias from zh_bias on its own supply, so vdda carries the op-amp's current alone
 vddb vddb 0 {vsupply}
-xbias ib1 ib vddb vss zh_bias
+xbias ib1 ib vss vddb vss zh_bias
 xib1 ib1 ib1 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * references, each through 50 ohm

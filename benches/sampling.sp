@@ -43,7 +43,7 @@ rs1nb s1nb_src s1nb 50
 vrst rst 0 0
 vrstb rstb 0 {vsupply}
 
-xbias ib1 ib2 vdd vss zh_bias
+xbias ib1 ib2 vss vdd vss zh_bias
 xib2 ib2 ib2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 xint1 inp inn y1p y1n vrefp vrefn vcm ib1 p1 p1b p1e p1eb p2 p2b

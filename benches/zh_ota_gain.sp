@@ -15,7 +15,7 @@ vss vss 0 0
 
 * bias from zh_bias on its own supply, IB1 to the op-amp and IB2 into a mirror diode
 vddb vddb 0 {vsupply}
-xbias ib ib2 vddb vss zh_bias
+xbias ib ib2 vss vddb vss zh_bias
 xib2 ib2 ib2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * phi1 held

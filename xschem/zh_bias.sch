@@ -310,19 +310,22 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
 C {lab_pin.sym} -780 -100 0 1 {name=l14 lab=VDD}
-N -820 -400 -840 -400 {lab=VSS}
-N -820 -300 -840 -300 {lab=VSS}
-N -820 -200 -840 -200 {lab=VSS}
-N -820 -100 -840 -100 {lab=VSS}
-N -840 -400 -840 -300 {lab=VSS}
-N -840 -300 -840 -200 {lab=VSS}
-N -840 -200 -840 -100 {lab=VSS}
-N -840 -100 -840 200 {lab=VSS}
+N -820 -400 -840 -400 {lab=PD}
+N -820 -300 -840 -300 {lab=PD}
+N -820 -200 -840 -200 {lab=PD}
+N -820 -100 -840 -100 {lab=PD}
+N -840 -400 -840 -300 {lab=PD}
+N -840 -300 -840 -200 {lab=PD}
+N -840 -200 -840 -100 {lab=PD}
+N -840 -100 -840 -40 {lab=PD}
+N -900 -40 -840 -40 {lab=PD}
+C {ipin.sym} -900 -40 0 0 {name=p5 lab=PD}
 T {bleed, 240u of 0.15u PMOS
-in series, 12 to 37 nA} -700 -330 0 0 0.2 0.2 {}
+in series, 12 to 37 nA, off with PD} -700 -330 0 0 0.2 0.2 {}
 N -780 -70 -780 0 {lab=SENSE}
 N -780 0 -780 30 {lab=SENSE}
-N -780 0 -400 0 {lab=SENSE}
+N -780 0 -540 0 {lab=SENSE}
+N -540 0 -400 0 {lab=SENSE}
 N -400 0 -260 0 {lab=SENSE}
 N -260 0 -260 -250 {lab=SENSE}
 N -260 -250 -220 -250 {lab=SENSE}
@@ -343,7 +346,23 @@ N -820 60 -820 130 {lab=NGATE}
 N -820 130 -100 130 {lab=NGATE}
 N -100 130 40 130 {lab=NGATE}
 T {sensor, a copy of the core unit,
-sinks 0.5 uA against the bleed} -700 50 0 0 0.2 0.2 {}
+sinks 0.5 uA against the bleed} -700 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 60 0 0 {name=MNSD
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+}
+C {lab_pin.sym} -580 60 0 0 {name=l20 lab=PD}
+N -540 0 -540 30 {lab=SENSE}
+N -540 60 -540 90 {lab=VSS}
+N -540 90 -540 200 {lab=VSS}
+T {SENSE pull-down, minimum
+size, holds only leakage} -660 95 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=MSU
 l=1u
 w=0.3u
@@ -363,6 +382,9 @@ T {injector 0.3u/1u, PGATE into NGATE,
 only has to lift the core above the bleed} -460 -350 0 0 0.2 0.2 {}
 T {The sensor compares currents, not the NGATE voltage, because NGATE falls to 0.15 V when fast and hot.
 Once running, MSU sees about -0.2 V of VGS and leaks only picoamperes.} -900 240 0 0 0.2 0.2 {}
+T {MNSD is needed although the bleed is off in power-down. When PD rises, the bleed gates push their channel
+charge into SENSE (0.5 to 1.3 V), and without MNSD the injector fights the power-down switches until SENSE
+leaks away, about 140 us at slow.} -900 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 560 -280 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 N 560 -340 560 -310 {lab=PGATE}
 C {lab_pin.sym} 560 -250 0 1 {name=l17 lab=VSS}
@@ -378,3 +400,70 @@ C {sg13g2_pr/cap_cpara.sym} 1640 -240 0 0 {name=CW5 model=cparasitic C=30f spice
 N 1640 -300 1640 -270 {lab=IB2}
 C {lab_pin.sym} 1640 -210 0 1 {name=l19 lab=VSS}
 T {wire loads are estimates, IB lines run to both op-amps} 1240 -160 0 0 0.2 0.2 {}
+T {power-down switches} 820 -160 0 0 0.2 0.2 {}
+T {inverter MPDP, MPDN minimum size, drives one gate} 820 -130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -40 0 0 {name=MPDP
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+}
+C {lab_pin.sym} 920 -70 0 1 {name=l21 lab=VDD}
+N 920 -70 920 -40 {lab=VDD}
+N 920 -10 920 20 {lab=PDB}
+N 920 20 920 50 {lab=PDB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 80 0 0 {name=MPDN
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+}
+N 920 80 920 110 {lab=VSS}
+N 920 110 920 200 {lab=VSS}
+N 860 -40 880 -40 {lab=PD}
+N 860 80 880 80 {lab=PD}
+N 860 -40 860 20 {lab=PD}
+N 860 20 860 80 {lab=PD}
+N 820 20 860 20 {lab=PD}
+C {lab_pin.sym} 820 20 0 0 {name=l22 lab=PD}
+N 920 20 1080 20 {lab=PDB}
+C {lab_wire.sym} 1000 20 0 0 {name=l27 lab=PDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 20 0 0 {name=MPGU
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+}
+C {lab_pin.sym} 1120 -10 0 1 {name=l23 lab=VDD}
+N 1120 -10 1120 20 {lab=VDD}
+N 1120 50 1120 80 {lab=PGATE}
+C {lab_pin.sym} 1120 80 0 1 {name=l24 lab=PGATE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 80 0 0 {name=MNGD
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+}
+C {lab_pin.sym} 1380 80 0 0 {name=l25 lab=PD}
+N 1420 20 1420 50 {lab=NGATE}
+C {lab_pin.sym} 1420 20 0 1 {name=l26 lab=NGATE}
+N 1420 80 1420 110 {lab=VSS}
+N 1420 110 1420 200 {lab=VSS}
+T {PGATE pull-up and NGATE pull-down, minimum size: on, they hold only leakage,
+off, they leak at most 0.2 nA (fast, 70 C) out of the 0.5 uA core} 1160 -110 0 0 0.15 0.15 {}
