@@ -37,7 +37,7 @@ rclk clk_src clk 50
 rrstn rstn_src rstn 50
 
 xbias ib1 ib2 vdd vss zh_bias
-xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
+xclk clk vss p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
 xint1 inp inn y1p y1n vrefp vrefn vcm ib1 p1 p1b p1e p1eb p2 p2b
 + s1p s1pb s1n s1nb rst rstb vdd vss zh_int1
@@ -52,7 +52,7 @@ vpatp patp 0 pulse(0.55 0.65 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 
 vpatn patn 0 pulse(0.65 0.55 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
 xcmp patp patn strobe dp dn q qb vdd vss zh_comparator
 
-xlogic clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
+xlogic clk rstn vss dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
 + rst rstb bs vdd vss zh_dac_logic
 xload bs_load bs vdd vss sg13g2_inv_1
 

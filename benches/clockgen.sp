@@ -11,7 +11,7 @@ vss vss 0 0
 vclk clk_src 0 pulse(0 {vsupply} 1.953u 2n 2n 1.951u 3.906u)
 rclk clk_src clk 50
 
-xdut clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
+xdut clk vss p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
 * switch gate loads, the gates of each phase at 0.6 V
 vmid mid 0 0.6

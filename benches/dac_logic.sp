@@ -15,7 +15,7 @@ rclk clk_src clk 50
 vrst rstn_src 0 pwl(0 0 6.8355u 0 6.8375u {vsupply})
 rrst rstn_src rstn 50
 
-xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
+xclock clk vss p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
 * comparator stand-in: DP or DN follows STROBE, and a NOR latch holds Q
 vdec dec 0 pwl(0 1 6.8355u 1 6.8375u 1 10.7415u 1 10.7435u 1 14.6475u 1 14.6495u 1 18.5535u 1 18.5555u 0 22.4595u 0 22.4615u 0 26.3655u 0 26.3675u 1 30.2715u 1 30.2735u 0 34.1775u 0 34.1795u 1)
@@ -27,7 +27,7 @@ xlq q dn qb vdd vss sg13g2_nor2_1
 xlqb qb dp q vdd vss sg13g2_nor2_1
 .nodeset v(q)=0 v(qb)={vsupply}
 
-xdut clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb rst rstb bs vdd vss zh_dac_logic
+xdut clk rstn vss dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb rst rstb bs vdd vss zh_dac_logic
 
 * DAC gates of both integrators and the integrator reset gates
 vmid mid 0 0.6

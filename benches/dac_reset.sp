@@ -1,4 +1,4 @@
-* DAC logic supply current in reset with CLK stopped low and high
+* DAC logic supply current in reset and in power-down, with CLK stopped low and high
 .param vsupply={vdd}
 vdd vdd 0 {vsupply}
 vss vss 0 0
@@ -6,14 +6,16 @@ vss vss 0 0
 * As in the dac_logic bench, the operating point at slow, 0 C needs gmin stepping first.
 .option noopiter
 
-* RSTN held low. CLK stops low after two pulses (the pulse count is the last
-* argument), and the second run stops it high.
+* RSTN held low, then PD held high with RSTN high. CLK stops low after two
+* pulses (the pulse count is the last argument), or high in the runs that alter it.
 vclk clk_src 0 pulse(0 {vsupply} 1.953u 2n 2n 1.951u 3.906u 2)
 rclk clk_src clk 50
 vrst rstn_src 0 0
 rrst rstn_src rstn 50
+vpd pd_src 0 0
+rpd pd_src pd 50
 
-xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
+xclock clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
 * comparator stand-in, deciding +1
 bdp dp_src 0 v = v(strobe)
@@ -26,7 +28,7 @@ xlqb qb dp q vdd vss sg13g2_nor2_1
 
 * the logic's own supply, through a meter
 vmeter vdd vdd_logic 0
-xdut clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb rst rstb bs vdd_logic vss zh_dac_logic
+xdut clk rstn pd dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb rst rstb bs vdd_logic vss zh_dac_logic
 
 * same loads as in the dac_logic bench
 vmid mid 0 0.6
@@ -48,15 +50,25 @@ xbs bs_load bs vdd vss sg13g2_inv_1
 set num_threads=1
 save v(vdd) v(clk) v(rst) i(vmeter)
 set usable = 1
+let supply_v = @vdd[dc]
+set supply = "$&supply_v"
+let worst = 0
 
-* each CLK level in turn, read from 4 to 8 us after CLK stops
-foreach high 0 1
-  if $high eq 1
+* each CLK level in turn, in reset and then in power-down, read from 4 to 8 us after CLK stops
+foreach case 0 1 2 3
+  let high = $case - 2 * floor($case / 2)
+  if $case eq 1
+    alter @vclk[pulse] = [ $supply 0 1.953u 2n 2n 1.951u 3.906u 2 ]
+  end
+  if $case eq 2
+    alter @vclk[pulse] = [ 0 $supply 1.953u 2n 2n 1.951u 3.906u 2 ]
+    alter @vrst[dc] = $supply
+    alter @vpd[dc] = $supply
+  end
+  if $case eq 3
     alter @vclk[pulse] = [ $supply 0 1.953u 2n 2n 1.951u 3.906u 2 ]
   end
   tran 1n 16u 0 20n
-  let supply_v = v(vdd)[0]
-  set supply = "$&supply_v"
   meas tran early avg i(vmeter) from = 12u to = 14u
   meas tran late avg i(vmeter) from = 14u to = 16u
   meas tran clk_min min v(clk) from = 12u to = 16u
@@ -65,17 +77,25 @@ foreach high 0 1
 
   * A level counts only with CLK held, RST high, some current in the meter and
   * the halves of the window within 10% plus 1 nA of each other.
-  let held = (clk_max lt 0.1 * supply_v) * (1 - $high) + (clk_min gt 0.9 * supply_v) * $high
+  let held = (clk_max lt 0.1 * supply_v) * (1 - high) + (clk_min gt 0.9 * supply_v) * high
   let asserted = rst_min gt 0.9 * supply_v
   let metered = abs(late) gt 1p
   let settled = abs(late - early) le (0.1 * abs(late) + 1n)
   let current_ua = late * 1e6
-  if $high eq 1
-    set current_high = "$&current_ua"
-    echo "clk_high_ua = $&current_ua"
-  else
-    set current_low = "$&current_ua"
+  if $case eq 0
     echo "clk_low_ua = $&current_ua"
+  end
+  if $case eq 1
+    echo "clk_high_ua = $&current_ua"
+  end
+  if $case eq 2
+    echo "pd_clk_low_ua = $&current_ua"
+  end
+  if $case eq 3
+    echo "pd_clk_high_ua = $&current_ua"
+  end
+  if ($case eq 0) | (current_ua gt worst)
+    let worst = current_ua
   end
   let usable = $usable * held * asserted * metered * settled
   set usable = "$&usable"
@@ -83,11 +103,8 @@ foreach high 0 1
   destroy $curplot
 end
 
-let low = $current_low
-let high = $current_high
-let worse = (low gt high) * low + (low le high) * high
 if $usable eq 1
-  echo "current_ua = $&worse"
+  echo "current_ua = $&worst"
 else
   echo "current_ua = failed"
 end

@@ -41,7 +41,7 @@ rinp inp_src inp 10k
 rinn inn_src inn 10k
 
 xbias ib1 ib2 vdd vss zh_bias
-xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
+xclk clk vss p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
 xint1 inp inn y1p y1n vrefp vrefn vcm ib1 p1 p1b p1e p1eb p2 p2b
 + s1p s1pb s1n s1nb rst rstb vdd vss zh_int1
@@ -53,7 +53,7 @@ vofp cmpp y2p {offset/2}
 vofn cmpn y2n {-offset/2}
 xcmp cmpp cmpn strobe dp dn q qb vdd vss zh_comparator
 
-xlogic clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
+xlogic clk rstn vss dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
 + rst rstb bs vdd vss zh_dac_logic
 xload bs_load bs vdd vss sg13g2_inv_1
 

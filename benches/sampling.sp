@@ -29,7 +29,7 @@ rinn inn_src inn 10k
 
 vclk clk_src 0 pulse(0 {vsupply} 20u 2n 2n {high - 2n} {period})
 rclk clk_src clk 50
-xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
+xclk clk vss p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
 * DAC selects follow the input: d = +1 after a positive input, -1 after a negative one
 vs1p s1p_src 0 pulse(0 {vsupply} {20u + high + 20n} 2n 2n {low - 60n} {2 * period})

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {non-overlapping two-phase clock with early phases and strobe} -520 -440 0 0 0.3 0.3 {}
-C {ipin.sym} -520 300 0 0 {name=p1 lab=CLK}
+C {ipin.sym} -900 300 0 0 {name=p1 lab=CLK}
+C {ipin.sym} -900 400 0 0 {name=p13 lab=PD}
 C {opin.sym} 1360 -80 0 0 {name=p2 lab=P1}
 C {opin.sym} 1360 20 0 0 {name=p3 lab=P1B}
 C {opin.sym} 1360 520 0 0 {name=p4 lab=P2}
@@ -18,12 +19,28 @@ C {opin.sym} 1360 960 0 0 {name=p10 lab=STROBE}
 C {iopin.sym} -520 -340 0 1 {name=p11 lab=VDD}
 C {iopin.sym} -520 -300 0 1 {name=p12 lab=VSS}
 
+T {clock gate} -900 60 0 0 0.2 0.2 {}
+T {The latch opens only while CLK is low, so a PD edge passes or stops
+whole CLK-high pulses and never a runt that would let the phases overlap.
+With PD high the generator rests in phi2, or in phi1 until CLK falls.} -900 90 0 0 0.15 0.15 {}
+N -900 300 -740 300 {lab=CLK}
+C {sg13g2_stdcells/sg13g2_lgcp_1.sym} -650 310 0 0 {name=xg VDD=VDD VSS=VSS prefix=sg13g2_ }
+N -560 300 -480 300 {lab=gclk}
+C {lab_wire.sym} -520 300 0 0 {name=l34 lab=gclk}
+N -900 400 -860 400 {lab=PD}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -820 400 0 0 {name=xpd VDD=VDD VSS=VSS prefix=sg13g2_ }
+N -780 400 -760 400 {lab=enable}
+N -760 320 -760 400 {lab=enable}
+N -760 320 -740 320 {lab=enable}
+C {lab_wire.sym} -760 360 0 0 {name=l35 lab=enable}
+T {lgcp_1 and inv_1, the smallest of each;
+the gate drives one inv_1} -740 440 0 0 0.15 0.15 {}
+
 T {input buffer} -480 220 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -440 300 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -320 300 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 T {inv_1, each drives one NAND,
 ck also the strobe gate} -480 340 0 0 0.15 0.15 {}
-N -520 300 -480 300 {lab=CLK}
 N -400 300 -380 300 {lab=ckb}
 N -380 300 -360 300 {lab=ckb}
 N -380 300 -380 580 {lab=ckb}

@@ -9,6 +9,7 @@ S {}
 E {}
 B 4 -80 -120 80 120 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=CLK dir=in}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=PD dir=in}
 B 5 97.5 -102.5 102.5 -97.5 {name=P1 dir=out}
 B 5 97.5 -82.5 102.5 -77.5 {name=P1B dir=out}
 B 5 97.5 -62.5 102.5 -57.5 {name=P2 dir=out}
@@ -22,6 +23,8 @@ B 5 97.5 77.5 102.5 82.5 {name=VDD dir=inout}
 B 5 97.5 97.5 102.5 102.5 {name=VSS dir=inout}
 L 4 -100 -100 -80 -100 {}
 T {CLK} -75 -106 0 0 0.2 0.2 {}
+L 4 -100 -80 -80 -80 {}
+T {PD} -75 -86 0 0 0.2 0.2 {}
 L 4 80 -100 100 -100 {}
 T {P1} 75 -106 0 1 0.2 0.2 {}
 L 4 80 -80 100 -80 {}

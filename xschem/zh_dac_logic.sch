@@ -7,6 +7,7 @@ E {}
 T {reset synchroniser, forced-decision flag and DAC selects} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -380 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=RSTN}
+C {ipin.sym} -400 -400 0 0 {name=p22 lab=PD}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=DP}
 C {ipin.sym} -400 -320 0 0 {name=p4 lab=DN}
 C {ipin.sym} -400 -300 0 0 {name=p5 lab=Q}
@@ -40,9 +41,17 @@ C {lab_pin.sym} 420 -340 0 0 {name=l4 lab=P1}
 C {lab_pin.sym} 500 -340 0 1 {name=l5 lab=p1n}
 T {both phases of CLK made here, shared by the two synchroniser stages} 20 -400 0 0 0.15 0.15 {}
 
+T {reset and power-down} 700 -440 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 800 -340 0 0 {name=xrpd VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 740 -360 0 0 {name=l121 lab=PD}
+C {lab_pin.sym} 740 -320 0 0 {name=l122 lab=RSTN}
+C {lab_pin.sym} 860 -340 0 1 {name=l123 lab=rstn_pd}
+T {PD acts as RSTN low. nor2b_1 is enough for three NAND inputs,
+six keeper gates and the 0.3u precharge PMOS of stage 1.} 700 -290 0 0 0.15 0.15 {}
+
 T {reset synchroniser, stage 1} 0 -200 0 0 0.2 0.2 {}
-T {D is RSTN rather than VDD, passed by one PMOS. In reset the precharge
-then cannot fight the keeper, which from VDD drew up to 13 uA with CLK low.} 140 -120 0 0 0.15 0.15 {}
+T {D is rstn_pd rather than VDD, passed by one PMOS. In reset or power-down the
+precharge then cannot fight the keeper, which from VDD drew up to 13 uA with CLK low.} 140 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1TP
 l=0.13u
 w=0.3u
@@ -53,13 +62,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
-C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=RSTN}
+C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=rstn_pd}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=ckp}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VDD}
 N 220 30 240 30 {}
 N 240 30 300 30 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 360 50 0 0 {name=x1m VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 300 70 0 0 {name=l9 lab=RSTN}
+C {lab_pin.sym} 300 70 0 0 {name=l9 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 1 {name=M1KP
 l=2u
 w=0.15u
@@ -139,7 +148,7 @@ as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
 C {lab_pin.sym} 880 130 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 880 160 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 920 160 0 1 {name=l20 lab=RSTN}
+C {lab_pin.sym} 920 160 0 1 {name=l20 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 1 {name=M1RBP
 l=2u
 w=0.15u
@@ -163,7 +172,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
 C {lab_pin.sym} 880 250 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 920 250 0 1 {name=l24 lab=RSTN}
+C {lab_pin.sym} 920 250 0 1 {name=l24 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 1 {name=M1RBN
 l=2u
 w=0.15u
@@ -192,7 +201,7 @@ N 1060 400 960 400 {}
 N 960 400 960 340 {}
 N 960 340 920 340 {}
 T {keepers 0.15u/2u, weak enough for the 0.3u pass gates to overwrite at slow} 260 440 0 0 0.15 0.15 {}
-T {While the slave pass gate is off, RSTN clears the slave through its weak keeper.
+T {While the slave pass gate is off, rstn_pd clears the slave through its weak keeper.
 That takes far longer than a gate delay, and far less than the reset.} 600 480 0 0 0.15 0.15 {}
 N 1040 30 1100 30 {}
 N 1100 30 1100 -80 {}
@@ -230,7 +239,7 @@ N 1220 30 1420 30 {}
 N 1420 30 1440 30 {}
 N 1440 30 1500 30 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1560 50 0 0 {name=x2m VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1500 70 0 0 {name=l31 lab=RSTN}
+C {lab_pin.sym} 1500 70 0 0 {name=l31 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 160 0 1 {name=M2KP
 l=2u
 w=0.15u
@@ -310,7 +319,7 @@ as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
 C {lab_pin.sym} 2080 130 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 2080 160 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 2120 160 0 1 {name=l42 lab=RSTN}
+C {lab_pin.sym} 2120 160 0 1 {name=l42 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 160 0 1 {name=M2RBP
 l=2u
 w=0.15u
@@ -334,7 +343,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
 C {lab_pin.sym} 2080 250 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 2120 250 0 1 {name=l46 lab=RSTN}
+C {lab_pin.sym} 2120 250 0 1 {name=l46 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 340 0 1 {name=M2RBN
 l=2u
 w=0.15u
@@ -400,7 +409,7 @@ N 2420 30 2620 30 {}
 N 2620 30 2640 30 {}
 N 2640 30 2700 30 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2760 50 0 0 {name=x3m VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2700 70 0 0 {name=l54 lab=RSTN}
+C {lab_pin.sym} 2700 70 0 0 {name=l54 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 160 0 1 {name=M3KP
 l=2u
 w=0.15u
@@ -470,18 +479,22 @@ N 3340 30 3360 30 {}
 N 3360 30 3440 30 {}
 C {lab_pin.sym} 3440 30 0 1 {name=l63 lab=unforced}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 160 0 1 {name=M3RAP
-l=2u
-w=0.15u
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
+T {M3RAP 0.3u/0.13u sets the flag at once when RSTN falls or PD rises, also in
+mid phi1 while the slave pass gate is off. As a 0.15u/2u keeper it raised the
+flag over a few ns, and S2N came on before S2P was off. It conducts only in
+reset, when the pass gate drives the same level.} 3280 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3280 130 0 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 3280 160 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 3320 160 0 1 {name=l66 lab=RSTN}
+C {lab_pin.sym} 3320 160 0 1 {name=l66 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 160 0 1 {name=M3RBP
 l=2u
 w=0.15u
@@ -505,7 +518,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
 C {lab_pin.sym} 3280 250 0 0 {name=l69 lab=VSS}
-C {lab_pin.sym} 3320 250 0 1 {name=l70 lab=RSTN}
+C {lab_pin.sym} 3320 250 0 1 {name=l70 lab=rstn_pd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 340 0 1 {name=M3RBN
 l=2u
 w=0.15u
@@ -558,7 +571,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 900 0 0 {name=xd1p VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 340 900 0 1 {name=l81 lab=S1P}
 C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 100 1060 0 0 {name=xs1n VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 20 1020 0 0 {name=l82 lab=DN}
-C {lab_pin.sym} 20 1060 0 0 {name=l83 lab=forced}
+C {lab_pin.sym} 20 1060 0 0 {name=l83 lab=forced_select}
 C {lab_pin.sym} 20 1100 0 0 {name=l84 lab=P2}
 N 180 1060 220 1060 {}
 N 220 1060 260 1060 {}
@@ -576,10 +589,11 @@ C {lab_pin.sym} 340 1300 0 1 {name=l89 lab=BS}
 T {inv_1 for one logic input and the route to the decimator} 60 1240 0 0 0.15 0.15 {}
 
 T {int2 DAC select} 0 1400 0 0 0.2 0.2 {}
-T {BS already holds Q and the flag, so S2P needs only P1 beside it.} 0 1430 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 100 1520 0 0 {name=xs2p VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 40 1500 0 0 {name=l90 lab=BS}
-C {lab_pin.sym} 40 1540 0 0 {name=l91 lab=P1}
+T {S2P takes Q and the flag itself rather than BS, so that it turns off as early as S1P.} 0 1430 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 100 1520 0 0 {name=xs2p VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 40 1480 0 0 {name=l90 lab=Q}
+C {lab_pin.sym} 40 1520 0 0 {name=l124 lab=unforced}
+C {lab_pin.sym} 40 1560 0 0 {name=l91 lab=P1}
 N 160 1520 220 1520 {}
 N 220 1520 260 1520 {}
 C {lab_pin.sym} 220 1520 0 1 {name=l92 lab=S2PB}
@@ -587,13 +601,23 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 1520 0 0 {name=xd2p VDD=VDD VSS=VSS pre
 C {lab_pin.sym} 340 1520 0 1 {name=l93 lab=S2P}
 C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 100 1680 0 0 {name=xs2n VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 20 1640 0 0 {name=l94 lab=QB}
-C {lab_pin.sym} 20 1680 0 0 {name=l95 lab=forced}
+C {lab_pin.sym} 20 1680 0 0 {name=l95 lab=forced_select}
 C {lab_pin.sym} 20 1720 0 0 {name=l96 lab=P1}
 N 180 1680 220 1680 {}
 N 220 1680 260 1680 {}
 C {lab_pin.sym} 220 1680 0 1 {name=l97 lab=S2NB}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 1680 0 0 {name=xd2n VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 340 1680 0 1 {name=l98 lab=S2N}
+
+T {flag for the N-side selects} 600 1220 0 0 0.2 0.2 {}
+T {S1N and S2N see the flag five inverter delays after S1P and S2P, taken from
+the same inverter. When RSTN or PD sets the flag in mid phase, the P-side select
+is then off before the N-side one turns on. inv_1 and the smallest delay cell.} 600 1250 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 660 1360 0 0 {name=xfs VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 620 1360 0 0 {name=l125 lab=unforced}
+N 700 1360 760 1360 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 800 1360 0 0 {name=xfd VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 840 1360 0 1 {name=l126 lab=forced_select}
 
 T {wire loads} 600 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 860 0 0 {name=Cw0 model=cparasitic C=10f spiceprefix=X}

@@ -10,12 +10,13 @@ E {}
 B 4 -80 -140 80 140 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=CLK dir=in}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=RSTN dir=in}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=DP dir=in}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=DN dir=in}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=Q dir=in}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=QB dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=P1 dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=P2 dir=in}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=PD dir=in}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=DP dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=DN dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=Q dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=QB dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=P1 dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=P2 dir=in}
 B 5 97.5 -122.5 102.5 -117.5 {name=S1P dir=out}
 B 5 97.5 -102.5 102.5 -97.5 {name=S1PB dir=out}
 B 5 97.5 -82.5 102.5 -77.5 {name=S1N dir=out}
@@ -34,17 +35,19 @@ T {CLK} -75 -126 0 0 0.2 0.2 {}
 L 4 -100 -100 -80 -100 {}
 T {RSTN} -75 -106 0 0 0.2 0.2 {}
 L 4 -100 -80 -80 -80 {}
-T {DP} -75 -86 0 0 0.2 0.2 {}
+T {PD} -75 -86 0 0 0.2 0.2 {}
 L 4 -100 -60 -80 -60 {}
-T {DN} -75 -66 0 0 0.2 0.2 {}
+T {DP} -75 -66 0 0 0.2 0.2 {}
 L 4 -100 -40 -80 -40 {}
-T {Q} -75 -46 0 0 0.2 0.2 {}
+T {DN} -75 -46 0 0 0.2 0.2 {}
 L 4 -100 -20 -80 -20 {}
-T {QB} -75 -26 0 0 0.2 0.2 {}
+T {Q} -75 -26 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
-T {P1} -75 -6 0 0 0.2 0.2 {}
+T {QB} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
-T {P2} -75 14 0 0 0.2 0.2 {}
+T {P1} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+T {P2} -75 34 0 0 0.2 0.2 {}
 L 4 80 -120 100 -120 {}
 T {S1P} 75 -126 0 1 0.2 0.2 {}
 L 4 80 -100 100 -100 {}
