@@ -21,7 +21,9 @@ WINDOW = 20e-6
 GUARD = 0.2e-6
 
 OUTPUTS = ["v(xmod.y1p)", "v(xmod.y1n)", "v(xmod.y2p)", "v(xmod.y2n)"]
-SAVES = ["v(bs)", "v(vdd)", "v(pd)", "v(xmod.rst)", "i(vdd)"] + OUTPUTS
+# the floating CMFB nodes of both op-amps, whose devices would conduct if CMC stayed up
+CMFB = ["v(xmod.xint1.xota.cmc)", "v(xmod.xint2.xota.cmc)"]
+SAVES = ["v(bs)", "v(vdd)", "v(pd)", "v(xmod.rst)", "i(vdd)"] + OUTPUTS + CMFB
 
 
 def timing(vdd):
@@ -58,6 +60,8 @@ def supply_figures(waves, times):
         changes.append(change)
     values["idd_max_ua"] = max(values.values())
     values["idd_window_change"] = max(changes, key=abs)
+    keep = figures.window(waves, times["enter"] + SETTLE, times["resume"] - GUARD)
+    values["cmc_pd_max_v"] = max(float(waves[name][keep].max()) for name in CMFB)
     return values
 
 

@@ -37,7 +37,10 @@ def power_down_waves(levels):
     for (first, last), level in zip((("enter", "stophigh"), ("stophigh", "stoplow"),
                                      ("stoplow", "resume")), levels):
         current[(time >= TIMES[first]) & (time < TIMES[last])] = level
-    return Waves(time, {"i(vdd)": -current})
+    cmc_first = np.where(time > TIMES["stoplow"], 0.02, 0.3)
+    cmc_second = np.where(time > TIMES["enter"] + 10e-6, 0.08, 0.3)
+    return Waves(time, {"i(vdd)": -current, "v(xmod.xint1.xota.cmc)": cmc_first,
+                        "v(xmod.xint2.xota.cmc)": cmc_second})
 
 
 @pytest.mark.parametrize("levels, worst", [((0.2e-6, 0.5e-6, 0.3e-6), "idd_stopped_high_ua"),
@@ -47,6 +50,8 @@ def test_supply_takes_the_worst_state(levels, worst):
     values = pd.supply_figures(power_down_waves(levels), TIMES)
     assert values["idd_max_ua"] == pytest.approx(0.5)
     assert values[worst] == pytest.approx(0.5)
+    # the first op-amp's CMC is 0.3 V until the stopped-low state
+    assert values["cmc_pd_max_v"] == pytest.approx(0.3)
 
 
 def resume_waves(bits):

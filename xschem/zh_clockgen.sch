@@ -230,15 +230,21 @@ C {sg13g2_pr/cap_cpara.sym} 1200 450 0 0 {name=Cw23 model=cparasitic C=20f spice
 C {lab_pin.sym} 1200 480 0 0 {name=l28 lab=VSS}
 
 T {strobe} 760 840 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 900 960 0 0 {name=xs VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_a221oi_1.sym} 900 960 0 0 {name=xs VDD=VDD VSS=VSS prefix=sg13g2_ }
 T {rises once P1 is low,
-falls as P2 falls while CLK is high} 760 1030 0 0 0.15 0.15 {}
-C {lab_pin.sym} 760 920 0 0 {name=l29 lab=d2b}
-C {lab_pin.sym} 760 960 0 0 {name=l30 lab=ck}
-C {lab_pin.sym} 760 1000 0 0 {name=l31 lab=P1}
-N 760 920 820 920 {lab=d2b}
-N 760 960 820 960 {lab=ck}
-N 760 1000 820 1000 {lab=P1}
+falls as P2 falls while CLK is high;
+held low in power-down, so the comparator
+rests in reset with its inputs at any level} 760 1070 0 0 0.15 0.15 {}
+C {lab_pin.sym} 760 880 0 0 {name=l29 lab=d2b}
+C {lab_pin.sym} 760 920 0 0 {name=l30 lab=ck}
+C {lab_pin.sym} 760 960 0 0 {name=l60 lab=PD}
+C {lab_pin.sym} 760 1000 0 0 {name=l61 lab=PD}
+C {lab_pin.sym} 760 1040 0 0 {name=l31 lab=P1}
+N 760 880 820 880 {lab=d2b}
+N 760 920 820 920 {lab=ck}
+N 760 960 820 960 {lab=PD}
+N 760 1000 820 1000 {lab=PD}
+N 760 1040 820 1040 {lab=P1}
 N 980 960 1060 960 {lab=stb}
 C {lab_wire.sym} 1020 960 0 0 {name=l32 lab=stb}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1100 960 0 0 {name=xso VDD=VDD VSS=VSS prefix=sg13g2_ }
