@@ -4,9 +4,9 @@ vdd vdd 0 {vsupply}
 vss vss 0 0
 
 * As in the clockgen bench, the operating point at slow, 0 C needs gmin stepping first.
-* The sweep judges the order of edges and pulses many gate delays long, for which
-* reltol = 1e-3 is enough, and it needs half the time points of 1e-4.
-.option noopiter reltol=1e-3
+* The select pairs switch a few hundred ps apart when PD sets the forced flag, which
+* reltol = 1e-3 resolved wrongly, so the sweep keeps the project's 1e-4.
+.option noopiter
 
 * CLK through 50 ohm, 2 ns edges. Cycle k starts as CLK rises at (k + 1/2) T.
 vclk clk_src 0 pulse(0 {vsupply} 1.953u 2n 2n 1.951u 3.906u)

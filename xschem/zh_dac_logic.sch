@@ -610,13 +610,14 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 1680 0 0 {name=xd2n VDD=VDD VSS=VSS pre
 C {lab_pin.sym} 340 1680 0 1 {name=l98 lab=S2N}
 
 T {flag for the N-side selects} 600 1220 0 0 0.2 0.2 {}
-T {S1N and S2N see the flag five inverter delays after S1P and S2P, taken from
-the same inverter. When RSTN or PD sets the flag in mid phase, the P-side select
-is then off before the N-side one turns on. inv_1 and the smallest delay cell.} 600 1250 0 0 0.15 0.15 {}
+T {S1N and S2N see the flag an inverter and the longest delay cell after S1P and
+S2P, taken from the same inverter. When RSTN or PD sets the flag in mid phase, the
+P-side select is then off before the N-side one turns on. The loaded S1PB rises
+slowly, and with the shortest delay cell S1N still came on first.} 600 1240 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 660 1360 0 0 {name=xfs VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 620 1360 0 0 {name=l125 lab=unforced}
 N 700 1360 760 1360 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 800 1360 0 0 {name=xfd VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 800 1360 0 0 {name=xfd VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 840 1360 0 1 {name=l126 lab=forced_select}
 
 T {wire loads} 600 760 0 0 0.2 0.2 {}
