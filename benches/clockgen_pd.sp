@@ -93,6 +93,11 @@ bphases phases 0 v = min(v(on1), v(on2))
 bselect1 select1 0 v = min(v(s1p), v(s1n))
 bselect2 select2 0 v = min(v(s2p), v(s2n))
 
+* benches/clockgen_pd.py runs one chunk of trials a run, and reruns a chunk that
+* stopped by chance with a smaller step limit
+.csparam chunk=0
+.csparam maxstep=2e-7
+
 .control
 set num_threads=1
 save v(vdd) v(pd) v(on1) v(on2) v(p1) v(p2) v(phases) v(select1) v(select2)
@@ -107,9 +112,8 @@ let period = 3.906u
 let first = 1.953u
 let fine = 61
 let per_edge = 70
-let per_chunk = 35
-let chunks = 4
-let designed = 4 * per_edge
+let per_chunk = 20
+let designed = 2 * per_chunk
 let windows = 2 * per_chunk
 let supply = @vdd[dc]
 
@@ -123,7 +127,8 @@ let own_gap = 1
 let sweep_gap = 1
 let shortest = 1
 
-let c = 0
+let c = chunk
+let chunks = chunk + 1
 while c lt chunks
 
   * PD edges of this chunk
@@ -148,7 +153,7 @@ while c lt chunks
   end
   alter @vpd[pwl] = wave
   let stop = first + (4 * per_chunk + 3.25) * period
-  tran 0.1n $&stop 0 200n
+  tran 0.1n $&stop 0 $&maxstep
   let half = v(vdd)[0] / 2
   let last = length(v(pd)) - 1
   let before_last = last - 1

@@ -1,4 +1,4 @@
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -6,6 +6,10 @@ import pytest
 from tools import decks
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import clockgen_pd  # noqa: E402
+
 DECK = ROOT / "benches" / "clockgen_pd.sp"
 FIGURES = ("edges", "overlap_edges", "select_edges", "short_edges", "gap_ns", "violations")
 
@@ -57,17 +61,28 @@ ry Y VSS 1meg
 """
 
 
+class Sweep:
+    """The whole sweep through benches/clockgen_pd.py: its figures as the bench prints them
+    (and an error line where it fails), and the text of every chunk's log."""
+
+    def __init__(self, tmp_path, cells, deck_text=None):
+        source = tmp_path / "clockgen_pd.sp"
+        source.write_text(deck_text or DECK.read_text())
+        header = tmp_path / "header.spice"
+        header.write_text(".param vdd=1.2\n.temp 27\n.option method=gear\n")
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(cells)
+        try:
+            values, _ = clockgen_pd.sweep(header, netlist, tmp_path / "run", deck=source)
+            self.text = "\n".join(f"{name} = {value}" for name, value in values.items())
+        except decks.BenchError as failure:
+            self.text = f"error: {failure}\nviolations = failed"
+        self.logs = "\n".join(log.read_text() for log in sorted((tmp_path / "run").glob("*.log")))
+
+
 def run(tmp_path, cells, deck_text=None):
-    source = tmp_path / "clockgen_pd.sp"
-    source.write_text(deck_text or DECK.read_text())
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n.temp 27\n.option method=gear\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells)
-    deck = tmp_path / "run.sp"
-    deck.write_text(decks.compose_deck(source, header, netlist))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    return result.stdout + result.stderr
+    sweep = Sweep(tmp_path, cells, deck_text)
+    return sweep.logs + "\n" + sweep.text
 
 
 def test_clean_generator_sweeps_every_edge(tmp_path):
@@ -121,3 +136,60 @@ def test_edges_that_never_come_fail(tmp_path):
     assert "violations = failed" in output
     with pytest.raises(decks.BenchError):
         decks.read_figures(output, ("violations",))
+
+
+def stopped_log():
+    return "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+
+
+def chunk_log(violations=0, gap=3.7):
+    values = {"edges": 40, "edges_designed": 40, "overlap_edges": violations, "select_edges": 0,
+              "short_edges": 0, "before_sweep": 0, "violations": violations, "gap_ns": gap,
+              "sweep_gap_ns": gap, "shortest_pulse_ns": 1000}
+    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
+
+
+def test_a_stopped_chunk_reruns_with_the_next_step(tmp_path):
+    logs = iter([chunk_log(), stopped_log(), stopped_log(), chunk_log(2, 2.5)])
+    steps = []
+
+    def simulate(deck_file, folder):
+        steps.append(deck_file.read_text().split(".csparam maxstep=")[1].split()[0])
+        return next(logs)
+
+    (tmp_path / "h.spice").write_text("")
+    (tmp_path / "c.spice").write_text("")
+    values, restarts = clockgen_pd.sweep(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "run",
+                                         chunks=2, simulate=simulate, report=lambda text: None)
+    assert restarts == 2
+    assert steps == ["2e-07", "2e-07", "1.5e-07", "1e-07"]
+    assert values["edges"] == 80
+    assert values["violations"] == 2
+    assert values["gap_ns"] == pytest.approx(2.5)
+
+
+def test_combine_takes_sums_and_least_in_either_order():
+    first, second = decks.read_figures(chunk_log(1, 3.0), clockgen_pd.COUNTS + clockgen_pd.LEAST), \
+        decks.read_figures(chunk_log(0, 2.0), clockgen_pd.COUNTS + clockgen_pd.LEAST)
+    for order in ([first, second], [second, first]):
+        values = clockgen_pd.combine(order)
+        assert values["violations"] == 1
+        assert values["edges"] == 80
+        assert values["gap_ns"] == pytest.approx(2.0)
+    with pytest.raises(decks.BenchError):
+        clockgen_pd.combine([])
+
+
+def test_a_chunk_that_always_stops_fails(tmp_path):
+    (tmp_path / "h.spice").write_text("")
+    (tmp_path / "c.spice").write_text("")
+    with pytest.raises(decks.BenchError):
+        clockgen_pd.sweep(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "run", chunks=1,
+                          simulate=lambda deck, folder: stopped_log(), report=lambda text: None)
+
+
+def test_a_garbled_chunk_log_fails():
+    with pytest.raises(decks.BenchError):
+        clockgen_pd.chunk_figures(chunk_log().replace("gap_ns = 3.7", "gap_ns = x"))
+    with pytest.raises(decks.BenchError):
+        clockgen_pd.chunk_figures("edges = 30\nviolations = failed\n")

@@ -30,6 +30,7 @@ CLK ──► zh_clockgen ──► P1 P1E P2 P2E STROBE (and complements)     z
 | VCM | input | common-mode reference from the bench, 0.6 V |
 | CLK | input | 256 kHz, 50% duty; phi1 while high |
 | RSTN | input | active low; clears both integrators and forces d = -1 |
+| PD | input | power-down, active high, 1.2 V logic; acts as RSTN low as well (see Power-down) |
 | BS | output | bitstream, 1 means d = +1; changes just after phi1 ends |
 
 The decimator zh_sinc3 is a separate logic block on the same CLK.
