@@ -51,6 +51,11 @@ xint2 y1p y1n y2p y2n vrefp vrefn vcm ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 vpatp patp 0 pulse(0.55 0.65 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
 vpatn patn 0 pulse(0.65 0.55 {start + 1.25 * period} 5n 5n {2 * period - 5n} {4 * period})
 xcmp patp patn strobe dp dn q qb vdd vss zh_comparator
+* wire loads of DP to QB towards the DAC logic
+xwdp dp vss cparasitic c=10f
+xwdn dn vss cparasitic c=10f
+xwq q vss cparasitic c=10f
+xwqb qb vss cparasitic c=10f
 
 xlogic clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
 + rst rstb bs vdd vss zh_dac_logic

@@ -54,6 +54,11 @@ xg36 mid mid p2e p2eb vdd vss zh_switch_s
 
 * comparator strobe load
 xcmp cm cm strobe dp dn q qb vdd vss zh_comparator
+* wire loads of DP to QB towards the DAC logic
+xwdp dp vss cparasitic c=10f
+xwdn dn vss cparasitic c=10f
+xwq q vss cparasitic c=10f
+xwqb qb vss cparasitic c=10f
 vcm cm 0 0.6
 
 * a phase counts as on while either of its pair is on

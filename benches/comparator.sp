@@ -17,6 +17,11 @@ vstb stb_src 0 pulse(0 {vsupply} 1.953u 2n 2n 1.949u 3.906u)
 rstb stb_src strobe 50
 
 xdut inp inn strobe dp dn q qb vdd vss zh_comparator
+* wire loads of DP to QB towards the DAC logic
+xwdp dp vss cparasitic c=10f
+xwdn dn vss cparasitic c=10f
+xwq q vss cparasitic c=10f
+xwqb qb vss cparasitic c=10f
 
 * next-stage loads
 xl1 dpl dp vdd vss sg13g2_inv_1

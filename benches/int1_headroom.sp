@@ -52,6 +52,11 @@ xint2 y1p y1n y2p y2n vrefp vrefn vcm ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 vofp cmpp y2p {offset/2}
 vofn cmpn y2n {-offset/2}
 xcmp cmpp cmpn strobe dp dn q qb vdd vss zh_comparator
+* wire loads of DP to QB towards the DAC logic
+xwdp dp vss cparasitic c=10f
+xwdn dn vss cparasitic c=10f
+xwq q vss cparasitic c=10f
+xwqb qb vss cparasitic c=10f
 
 xlogic clk rstn dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
 + rst rstb bs vdd vss zh_dac_logic

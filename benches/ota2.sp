@@ -67,6 +67,11 @@ xcd2rn cd2an vcm s2 s2b vdd vss zh_switch_s
 
 * comparator input as the load
 xcmp outp outn lo dp dn q qb vdd vss zh_comparator
+* wire loads of DP to QB towards the DAC logic
+xwdp dp vss cparasitic c=10f
+xwdn dn vss cparasitic c=10f
+xwq q vss cparasitic c=10f
+xwqb qb vss cparasitic c=10f
 
 * DC holds
 rhp outp sumn 1e9

@@ -12,6 +12,11 @@ xint2 y1p y1n y2p y2n VREFP VREFN VCM ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 + s2p s2pb s2n s2nb rst rstb VDD VSS zh_int2
 
 xcmp y2p y2n strobe dp dn q qb VDD VSS zh_comparator
+* wire loads of DP to QB towards the DAC logic
+xwdp dp VSS cparasitic c=10f
+xwdn dn VSS cparasitic c=10f
+xwq q VSS cparasitic c=10f
+xwqb qb VSS cparasitic c=10f
 
 xlogic CLK RSTN dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb
 + rst rstb BS VDD VSS zh_dac_logic

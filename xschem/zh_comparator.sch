@@ -197,10 +197,6 @@ N 200 130 540 130 {lab=xr}
 C {lab_wire.sym} 360 130 0 0 {name=l12 lab=xr}
 C {lab_pin.sym} 580 -100 0 1 {name=l13 lab=STROBE}
 
-C {sg13g2_pr/cap_cpara.sym} -280 10 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -280 40 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 10 0 1 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 280 40 0 1 {name=l15 lab=VSS}
 
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 760 -60 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 N 700 -80 680 -80 {lab=outl}
@@ -222,17 +218,14 @@ N 820 -60 860 -60 {lab=DP}
 N 860 -200 860 -60 {lab=DP}
 N 860 -60 860 80 {lab=DP}
 N 860 80 940 80 {lab=DP}
-N 860 -200 1160 -200 {lab=DP}
-N 1160 -200 1300 -200 {lab=DP}
+N 860 -200 1300 -200 {lab=DP}
 N 820 100 900 100 {lab=DN}
 N 900 -80 900 100 {lab=DN}
 N 900 100 900 240 {lab=DN}
 N 900 -80 940 -80 {lab=DN}
-N 900 240 1160 240 {lab=DN}
-N 1160 240 1300 240 {lab=DN}
+N 900 240 1300 240 {lab=DN}
 N 1060 -60 1100 -60 {lab=Q}
-N 1100 -60 1200 -60 {lab=Q}
-N 1200 -60 1300 -60 {lab=Q}
+N 1100 -60 1300 -60 {lab=Q}
 N 1100 -60 1100 160 {lab=Q}
 N 1100 160 920 160 {lab=Q}
 N 920 160 920 120 {lab=Q}
@@ -242,16 +235,7 @@ N 1080 100 1080 0 {lab=QB}
 N 1080 0 920 0 {lab=QB}
 N 920 0 920 -40 {lab=QB}
 N 920 -40 940 -40 {lab=QB}
-N 1080 100 1200 100 {lab=QB}
-N 1200 100 1300 100 {lab=QB}
-C {sg13g2_pr/cap_cpara.sym} 1160 -170 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1160 -140 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1160 270 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1160 300 0 1 {name=l19 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 -30 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 130 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 160 0 1 {name=l21 lab=VSS}
+N 1080 100 1300 100 {lab=QB}
 
 T {MT tail switch, short for speed
 M1, M2 L=0.26u for matching, small W keeps kickback low
@@ -261,4 +245,4 @@ M5, M6 strong PMOS pair limits the common-mode dip
 M7 to M10 1u reset devices, all four nodes back at VDD within a few ns} -600 470 0 0 0.2 0.2 {}
 T {x1, x2 NOR as inverter, low threshold against the common-mode dip
 x3, x4 fed from DP and DN, so the state never loads the latch nodes
-C1 to C6 wire loads, estimates (DP to QB run to the DAC logic)} 640 330 0 0 0.2 0.2 {}
+Wire loads come from the layout; those of DP to QB towards the DAC logic are in the level above} 640 330 0 0 0.2 0.2 {}
