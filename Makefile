@@ -23,14 +23,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic exits 0 even when its script fails, so the script removes the old GDS
 # first and the rule checks that a new one exists
-layout: build/layout/zh_ota.gds doc/plots/zh_ota_layout.png
+layout: build/layout/zh_ota.gds doc/plots/zh_ota_layout.png \
+	build/layout/zh_comparator.gds doc/plots/zh_comparator_layout.png
 
-build/layout/zh_ota.gds: layout/zh_ota.tcl layout/extblock.py
+build/layout/zh_ota.gds: layout/zh_ota.tcl layout/rows.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/zh_ota.tcl </dev/null
 	test -s $@
 
 doc/plots/zh_ota_layout.png: build/layout/zh_ota.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+build/layout/zh_comparator.gds: layout/zh_comparator.tcl layout/rows.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/zh_comparator.tcl </dev/null
+	test -s $@
+
+doc/plots/zh_comparator_layout.png: build/layout/zh_comparator.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 600 1140
 
 # Crossings of process, supply, temperature and passives, outside CI. sf and fs
 # run only where an NMOS and a PMOS share the work. signoff exits 1 on the

@@ -1,4 +1,4 @@
-"""Draws build/layout/zh_ota.gds to doc/plots/zh_ota_layout.png with the PDK's layer colours."""
+"""Draws a layout (GDS) to a PNG with the PDK's layer colours: plot.py GDS PNG [WIDTH HEIGHT]."""
 
 import os
 import sys
@@ -16,4 +16,5 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1140)
+width, height = (int(size) for size in sys.argv[3:5]) if len(sys.argv) > 4 else (900, 1140)
+view.save_image(png, width, height)
