@@ -188,7 +188,9 @@ proc stub {pin track_y} {
 }
 
 # With pack_tracks set, a track shares its slot with tracks at least 1 um away, which needs spine_x for
-# every net. A net and its image in the mirror dict take one slot together where they do not overlap.
+# every net. A net and its image in the mirror dict (about x = 0) take one slot together where they do
+# not overlap; where they do, both tracks are drawn over the same span, centred on x = 0, so that each
+# passes the same neighbours.
 set pack_tracks 0
 set mirror {}
 
@@ -228,15 +230,20 @@ proc section {pins direction first_y step} {
     foreach net $nets {
         if {$net in $placed} { continue }
         set group [list $net]
+        set reach {}
         if {$pack_tracks} {
             set wanted [list [span $pins $direction $net]]
-            if {[dict exists $mirror $net]} {
+            if {[dict exists $mirror $net] && [dict get $mirror $net] in $nets} {
                 set image [dict get $mirror $net]
                 lassign [lindex $wanted 0] from to
                 lassign [span $pins $direction $image] left right
-                if {$image in $nets && ($from - $right >= 1.0 || $left - $to >= 1.0)} {
+                if {$from - $right >= 1.0 || $left - $to >= 1.0} {
                     lappend group $image
                     lappend wanted [list $left $right]
+                } else {
+                    set half [tcl::mathfunc::max [expr {abs($from)}] [expr {abs($to)}] [expr {abs($left)}] [expr {abs($right)}]]
+                    set reach [list [expr {-$half}] $half]
+                    set wanted [list $reach]
                 }
             }
             set slot [free_slot $slots $wanted]
@@ -252,7 +259,7 @@ proc section {pins direction first_y step} {
                     lappend xs [lindex $pin 3]
                 }
             }
-            lappend tracks [list $member $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            lappend tracks [list $member $y [tcl::mathfunc::min {*}$xs {*}$reach] [tcl::mathfunc::max {*}$xs {*}$reach]]
             lappend placed $member
         }
         if {!$pack_tracks} { set y [expr {$y + $step * $pitch}] }

@@ -11,18 +11,24 @@ file delete -force zh_comparator.gds
 
 set gap_mos 0.5
 
-# Tracks of a left net and its mirror image share a slot unless both cross the axis. Crossing pairs
-# nest (Q outl outr QB), and where a section has no such pair around outl and outr or xl and xr,
-# the dummies' VSS and the reset gates' STROBE take tracks of their own on the outer sides.
-set net_order {STROBE INP INN tail VDD x4n x3n x1n x2n DP DN VSS_dummies xl Q outl outr QB xr STROBE_reset VSS}
+# Tracks of a left net and its mirror image share a slot unless both cross the axis, where both are
+# drawn over one span centred on it. The order puts Q and QB, or STROBE and VSS tracks, on both sides
+# of outl and outr and of xl and xr, so that each net of a pair has the same neighbours. With STROBE
+# beside INP alone, INP had 1.5 fF more coupling to it than INN and the kick at the strobe edge
+# decided +-1 mV inputs wrongly, so the dummies' gates (VSS_shield) lie between.
+set net_order {
+    STROBE VSS_shield INP INN tail VDD x4n x3n x1n x2n VSS_dummies
+    xl Q outl outr QB xr DP DN STROBE_reset VSS
+}
 set pack_tracks 1
 
 # Spines: a left net and its mirror image take opposite sides, any other net both. The long spines
 # lie 1.2 um apart with the short ones between. The xl and xr spines lie at the outer input halves,
 # so that below the input row the xr track is as long as the xl track.
 foreach {left right offset} {
-    outl outr 1.2  x1n x2n 1.8 Q QB 2.4  INP INP 3.0  DP DN 3.6  INN INN 4.2  xl xr 4.8
-    STROBE STROBE 7.2  STROBE_reset STROBE_reset 7.2  VSS VSS 8.4  VSS_dummies VSS_dummies 8.4  VDD VDD 9.6  x4n x3n 10.2
+    outl outr 1.2  x1n x2n 1.8  Q QB 2.4  DP DN 3.0  INP INP 3.6  INN INN 4.2  xl xr 4.8
+    STROBE STROBE 7.2  STROBE_reset STROBE_reset 7.2  VSS VSS 8.4  VSS_dummies VSS_dummies 8.4
+    VSS_shield VSS_shield 8.4  VDD VDD 9.6  x4n x3n 10.2
 } {
     lappend spine_x($left) [expr {-$offset}]
     lappend spine_x($right) $offset
@@ -63,12 +69,12 @@ set n_tail [nmos 2 0.13]
 set n_input [nmos 1 0.26]
 place_row n $gap_mos [list \
     [mos_entry MTA $n_tail VSS STROBE tail] \
-    [mos_entry DM1 $n_input VSS_dummies VSS VSS_dummies] \
+    [mos_entry DM1 $n_input VSS_dummies VSS_shield VSS_dummies] \
     [mos_entry M1A $n_input xl INP tail] \
     [mos_entry M2A $n_input xr INN tail] \
     [mos_entry M2B [nmos 1.01 0.26] tail INN xr] \
     [mos_entry M1B $n_input tail INP xl] \
-    [mos_entry DM2 $n_input VSS_dummies VSS VSS_dummies] \
+    [mos_entry DM2 $n_input VSS_dummies VSS_shield VSS_dummies] \
     [mos_entry MTB $n_tail tail STROBE VSS]] 0.0
 
 # Latch NMOS: NOR pull-downs outside, the cross-coupled pair at the axis
