@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/zh_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout crossings restart-accuracy input-range test rtl-test flow gl-test demo \
-	signoff clean
+.PHONY: all netlists layout crossings restart-accuracy input-range comparator-offset test rtl-test flow \
+	gl-test demo signoff clean
 
 all: netlists layout
 
@@ -80,6 +80,11 @@ restart-accuracy: netlists layout
 input-range: netlists layout
 	signoff sim $(RUNS) input_range --corner typ_1p20V_27C,slow_1p08V_0C,fast_1p32V_70C -j 6 \
 		--out build/runs/input_range
+
+# input offset of the extracted comparator over 40 mismatch samples at slow
+comparator-offset: netlists layout
+	signoff sim $(RUNS) comparator_offset --corner slow_1p08V_0C --samples 40 -j 2 \
+		--out build/runs/comparator_offset
 
 test: rtl-test
 	python3 -m pytest -q tests
