@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/zh_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout crossings restart-accuracy input-range test rtl-test flow gl-test demo \
-	signoff clean
+.PHONY: all netlists layout crossings restart-accuracy input-range comparator-offset test rtl-test flow \
+	gl-test demo signoff clean
 
 all: netlists layout
 
@@ -23,14 +23,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic exits 0 even when its script fails, so the script removes the old GDS
 # first and the rule checks that a new one exists
-layout: build/layout/zh_ota.gds doc/plots/zh_ota_layout.png
+layout: build/layout/zh_ota.gds doc/plots/zh_ota_layout.png \
+	build/layout/zh_comparator.gds doc/plots/zh_comparator_layout.png
 
-build/layout/zh_ota.gds: layout/zh_ota.tcl layout/extblock.py
+build/layout/zh_ota.gds: layout/zh_ota.tcl layout/rows.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/zh_ota.tcl </dev/null
 	test -s $@
 
 doc/plots/zh_ota_layout.png: build/layout/zh_ota.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+build/layout/zh_comparator.gds: layout/zh_comparator.tcl layout/rows.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/zh_comparator.tcl </dev/null
+	test -s $@
+
+doc/plots/zh_comparator_layout.png: build/layout/zh_comparator.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 600 1140
 
 # Crossings of process, supply, temperature and passives, outside CI. sf and fs
 # run only where an NMOS and a PMOS share the work. signoff exits 1 on the
@@ -72,6 +80,11 @@ restart-accuracy: netlists layout
 input-range: netlists layout
 	signoff sim $(RUNS) input_range --corner typ_1p20V_27C,slow_1p08V_0C,fast_1p32V_70C -j 6 \
 		--out build/runs/input_range
+
+# input offset of the extracted comparator over 40 mismatch samples at slow
+comparator-offset: netlists layout
+	signoff sim $(RUNS) comparator_offset --corner slow_1p08V_0C --samples 40 -j 2 \
+		--out build/runs/comparator_offset
 
 test: rtl-test
 	python3 -m pytest -q tests
