@@ -66,6 +66,11 @@ xg36 mid mid p2e p2eb vdd vss zh_switch_s
 vinp inp 0 0.65
 vinn inn 0 0.55
 xcmp inp inn strobe dp dn q qb vdd vss zh_comparator
+* wire loads of the comparator outputs towards the DAC logic
+xwdp dp vss cparasitic c=10f
+xwdn dn vss cparasitic c=10f
+xwq q vss cparasitic c=10f
+xwqb qb vss cparasitic c=10f
 
 xlogic clk rstn pd dp dn q qb p1 p2 s1p s1pb s1n s1nb s2p s2pb s2n s2nb rst rstb bs vdd vss zh_dac_logic
 
