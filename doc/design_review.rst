@@ -251,7 +251,8 @@ Later reviews
 -------------
 
 A review of the built design found two faults that no row had caught, and the
-chance stop of the whole-circuit transient got a fix of its own.
+chance stop of the whole-circuit transient got a fix of its own. The review of
+the power-down plan found P2 to P4, and building it found P6.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +310,49 @@ chance stop of the whole-circuit transient got a fix of its own.
        each, and every locked row had its value at every corner.
      - modulator and cds_offset benches (figures restarts and chunks), make
        restart-accuracy
+   * - P2
+     - Gating CLK with a plain gate passes runts. A PD edge a few ns after a
+       rising CLK edge aborts phi1 before the generator's delay has turned, and
+       P1 and P2 overlap, which connects INP to VREFN through the input gate
+       and S1N while the forced flag is set.
+     - medium
+     - CLK reaches the generator through the kit's latch clock gate
+       (sg13g2_lgcp_1, enable = not PD), so only whole CLK-high pulses pass.
+       The PD edge sweep moves both PD edges in 0.5 ns steps over the 30 ns
+       after each CLK edge and 200 ns apart over the rest of the period (280
+       edges). On the old generator with a plain NAND gate it found 14 edges,
+       PD rising 6 to 12.5 ns after a rising CLK edge, with the phases
+       overlapping by up to 1.8 ns at typical (one-off run, not kept). The
+       sweep also found the two select races of zh_dac_logic named in
+       doc/failures.rst.
+     - clockgen_pd bench (row clockgen_pd_sweep, every corner)
+   * - P3
+     - A long-channel pull-down on CMC, added for power-down, would leak
+       2.4 nA at fast, 70 C and move the output common mode by about 47 mV.
+     - low
+     - No device was added. In the pd bench both CMC nodes fall with the bias
+       and stay at or below 0.21 V in power-down (cmc_pd_max_v, 0.14 V at
+       typical and 0.21 V at slow, run of the pd bench on 1b5053a), where the
+       1u/2u XMCM conducts far less than the 0.17 uA that the whole modulator
+       draws there. zh_ota, its layout and cmfb_offset are unchanged.
+     - pd bench (figure cmc_pd_max_v), cmfb bench (row cmfb_offset)
+   * - P4
+     - The plan said STROBE rests low in power-down and that the CMFB branch
+       is the only static path. Leakage of the long devices is the larger
+       share, about 0.55 uA estimated at fast against 1 uA.
+     - low
+     - Plan corrected, and with P6 STROBE does rest low. The pd_supply bench
+       reads the whole modulator with CLK running, stopped high and stopped
+       low after 20 us of settling, and the worst is the figure.
+     - pd_supply bench (row pd_supply_current, planted fault
+       tests/faults/bias_pd_startup.patch)
+   * - P6
+     - With STROBE high in power-down the comparator sits latched. At fast,
+       70 C, the integrator outputs fall to about 20 mV once the op-amps lose
+       their bias, the input pair turns off, and the latch nodes drift until
+       the NOR gates conduct: 3.3 uA with CLK stopped low, and rising.
+     - high
+     - The STROBE gate of zh_clockgen takes PD, so STROBE falls with PD and the
+       comparator rests in reset with its four nodes at VDD. The pd_supply
+       bench at fast then read 0.50 uA at most.
+     - pd_supply bench (row pd_supply_current at fast)

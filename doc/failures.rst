@@ -550,3 +550,66 @@ the gain falls to about 57 dB at every corner.
 source stepping then completes. The first model bench treated the warning as a
 failed deck. It now fails only on error lines, 'timestep too small', an
 aborted analysis, a non-zero exit or a missing figure.
+
+Power-down and the drawn comparator
+-----------------------------------
+
+**Injector on after entering power-down.** With only the bleed gates of zh_bias
+on PD, a rising PD pushed the bleed's channel charge into SENSE (0.5 to 1.3 V),
+and the start-up injector conducted from PGATE into NGATE against the
+power-down switches. At slow this drew 7.1 uA for 20 to 40 us after PD rose,
+and SENSE took about 140 us to leak away (hand decks on zh_bias alone). A
+minimum-size NMOS on SENSE, gated by PD, now holds it low.
+
+**Comparator latched on collapsed inputs.** The plan let the comparator rest
+latched in power-down, with STROBE high. At fast, 70 C, both integrator
+outputs fall to about 20 mV once the op-amps lose their bias, the input pair
+turns off, and the latch nodes drift to where the NOR gates conduct. With CLK
+stopped low the whole modulator drew 3.3 uA and still rising, 3.1 uA of it in
+the comparator (the last chunk of the pd_supply sequence at fast, rerun with
+the supply split by block, schematic cells). The STROBE gate of zh_clockgen is now an a221oi with PD on its B
+inputs, so STROBE falls with PD and the comparator rests in reset with all four
+nodes at VDD. The pd_supply bench at fast then read 0.50 uA at most.
+
+**PD overlapped the int2 DAC selects.** When PD rose during phi1, the forced
+flag of zh_dac_logic rose over a few ns through its 0.15u/2u keeper, and S2N
+came on before S2P was off (PD edge sweep at typical, PD 7.5 to 17 ns after a
+rising CLK edge). The reset PMOS of the flag's slave keeper is now 0.3u/0.13u.
+It conducts only in reset.
+
+**PD raced the int1 DAC selects.** S1N took the flag two gate delays after it
+set and S1P three, so S1P and S1N met at 0.60 V for PD at a rising CLK edge.
+The N side now takes the flag from the same inverter as the P side, through a
+further inverter and the longest delay cell of the kit. The shortest delay
+cell was still overtaken by the slowly rising S1PB.
+
+**Race resolved on one wide step.** At reltol = 1e-3 the sweep placed a 100 ps
+select race on one time step and reported an overlap that the waveform at
+1e-4 does not show. The sweep runs at the project's 1e-4.
+
+**Sweep stopped by chance.** The PD edge sweep needs about 2.2 ms of transient
+a corner, and as one plain deck it met the kit's chance stop twice in one
+typical run and swept 272 of its 280 edges. It is now a command bench that runs
+seven chunks of 20 trials, each from its own operating point, and reruns a
+stopped chunk with the next smaller step limit.
+
+**Wire-load estimates refused by LVS.** The comparator schematic held six
+cparasitic wire loads, which LVS refuses as devices that can't be drawn. The
+3 fF estimates on outl and outr are gone, since the extraction now gives those
+loads. The 10 fF loads on DP, DN, Q and QB towards the DAC logic moved to
+zh_modulator and to every bench that holds the comparator.
+
+**STROBE kicking INP.** The first drawn comparator got every +-1 mV decision
+wrong on DP. The STROBE track ran beside INP alone (1.5 fF against 0.07 fF to
+INN), so each strobe edge kicked one input. The dummy gates now have a VSS
+track of their own between STROBE and the inputs, and both inputs see 0.07 fF.
+
+**Unequal latch loads.** The next layout still missed six of ten decisions at
+typical, with +2.8 mV of offset, because outl and outr differed by 0.42 fF and
+xl and xr by 0.31 fF. Mirror pairs now share one track slot, and pairs that
+cross the axis run over the same centred span. The pairs agree within 0.7%
+and the nominal offset is -0.68 mV at typical and -0.45 mV at slow (extracted).
+
+**Offset bench stopped at a rate jump.** A step in the servo's rate written
+inside a B source stopped two mismatch samples at slow exactly at the jump.
+The rate now comes from its own ramped PWL source.

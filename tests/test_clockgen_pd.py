@@ -58,6 +58,9 @@ r1 A B 1meg
 .subckt sg13g2_inv_1 Y A VDD VSS
 ry Y VSS 1meg
 .ends
+.subckt cparasitic PLUS MINUS c=1f
+c1 PLUS MINUS {c}
+.ends
 """
 
 

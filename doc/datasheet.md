@@ -6,9 +6,11 @@ a one-bit DAC close a second-order loop. The first integrator samples its
 op-amp's offset in phi1, with the op-amp in unity feedback, and subtracts it in
 phi2, so offset and flicker noise are cancelled at the input (correlated double
 sampling). Every block is on transistors of the kit's sg13_lv devices, with
-cap_cmim capacitors and rppd resistors. zh_ota is drawn (layout/zh_ota.tcl),
-and every bench that contains it simulates its extracted netlist. The other
-blocks are simulated from their schematics with estimated wire loads.
+cap_cmim capacitors and rppd resistors. zh_ota and zh_comparator are drawn
+(layout/zh_ota.tcl, layout/zh_comparator.tcl), and every bench that contains
+either simulates its extracted netlist. The other blocks are simulated from
+their schematics with estimated wire loads. A PD input turns the channel off
+(see Power-down).
 
 ```
              VREFP VREFN VCM
@@ -81,17 +83,18 @@ the load on int1 is the same as with the textbook 0.5 and 0.25.
 |---|---|---|
 | zh_switch_s | 3u/6u transmission gate | worst on-resistance 1.50 / 13.5 / 0.57 kohm (switches) |
 | zh_switch_l | 8u/16u transmission gate, inside the OTA1 loop | 0.54 / 4.44 / 0.21 kohm (switches) |
-| zh_bias | beta-multiplier, 113 kohm rppd, start-up with current sensor | IB1 1.99 / 1.49 / 2.72 uA at the corner's own supply and temperature (bias_startup) |
+| zh_bias | beta-multiplier, 113 kohm rppd, start-up with current sensor, power-down switches | IB1 1.99 / 1.49 / 2.72 uA at the corner's own supply and temperature (bias_startup) |
 | zh_ota | folded cascode, PMOS common-source output with class-AB sinks (gates coupled to the first stage by 1 pF, held at IB by 50 kohm rhigh), 3 pF Miller, SC CMFB; drawn, 125.9 x 192.0 um | see the results table (ota1, ota2, int1_headroom, cmfb; extracted layout, bias from zh_bias) |
-| zh_comparator | StrongARM latch, NOR SR latch | decides 1 mV in 0.86 / 1.88 / 0.65 ns (comparator) |
-| zh_clockgen | cross-coupled NAND with capacitor delays | non-overlap 3.8 / 6.9 / 2.5 ns, early lead 2.0 / 3.7 / 1.3 ns (clockgen) |
-| zh_dac_logic | reset synchroniser and FRC in static flip-flops of our own (pass gates, weak keepers), DAC selects, BS buffer; 93 MOS | no overlap, forced reset decisions, one reset release (dac_logic); 0.0023 / 0.00022 / 0.051 uA in reset (dac_reset) |
+| zh_comparator | StrongARM latch, NOR SR latch; drawn, 30.6 x 56.9 um | decides 1 mV in 1.61 / 3.30 / 1.04 ns (comparator, extracted layout) |
+| zh_clockgen | latch clock gate on CLK, cross-coupled NAND with capacitor delays, STROBE held low in power-down | non-overlap 3.8 / 6.9 / 2.5 ns, early lead 2.0 / 3.7 / 1.3 ns (clockgen) |
+| zh_dac_logic | reset synchroniser and FRC in static flip-flops of our own (pass gates, weak keepers), PD as a second reset, DAC selects, BS buffer | no overlap, forced reset decisions, one reset release (dac_logic); 0.0027 / 0.00024 / 0.063 uA in reset or power-down (dac_reset) |
 
 These figures come from the block benches of the sign-off run named in the
 README. The bias_startup figures at a corner are those at its own supply and
 temperature. Its start-up figure counts the injector current into the core.
-The sensor's bleed, which always flows (13 to 37 nA, 3 to 7% of the 0.5 uA
-reference), sets the sensor's threshold and is printed apart as bleed_na.
+The sensor's bleed (13 to 37 nA, 3 to 7% of the 0.5 uA reference) flows in
+operation, sets the sensor's threshold and is printed apart as bleed_na. Its
+gates are on PD, so it stops in power-down.
 The cds_offset deck drives the phases from zh_clockgen and the DAC selects
 from zh_dac_logic. A copy of it with +1 mV of DC added at the input, run
 outside sign-off on mismatch sample 1 at fast, read 1.015 mV.
@@ -109,12 +112,70 @@ runs.
 | ota1, ss 1.32 V 0 C crossing | 40 of 40 | gain_db 91.45, gain_swing_db 90.87 dB, pm_deg 81.75, cm_pm_deg 70.64 deg |
 | ota1, typical | 40 of 40 | gain_db 88.08, gain_swing_db 87.18 dB, pm_deg 80.18, cm_pm_deg 69.94 deg, idd_ua up to 24.33 uA |
 | comparator, slow (schematic) | 40 of 40 | 37 samples decide wrongly at +-0.5 mV, decision at most 2.00 ns, never both outputs high |
+| comparator offset, slow (extracted) | 40 of 40 | mean -1.19 mV, sigma 8.05 mV, worst -16.45 and +16.45 mV (make comparator-offset on 1b4b11b) |
 
-The comparator's offset exceeds 0.5 mV in most samples. Its offset acts at the
+The offset bench finds each sample's offset with a servo on the comparator's
+own decisions, 2 mV steps and then 0.25 mV steps at 256 kHz, and reads the mean
+of the sign changes in the fine steps. A planted +2 mV at the input moved the
+reading by -1.98 mV. The comparator's offset exceeds 0.5 mV in most samples. Its offset acts at the
 end of the loop, where the noise shaping of two integrators divides it, so it
 is not a figure of the converter. The OTA1 supply current of 24.33 uA in one
 typical sample is above the 24 uA of the ota1_supply_current row, which the
 specification's power budget sets for the nominal run (22.19 uA).
+
+## Power-down
+
+PD (active high, 1.2 V logic) turns the channel off between records. It may
+change at any time, with CLK running or stopped, and may be high while VDD
+ramps. With PD high:
+
+| block | state |
+|---|---|
+| zh_bias | PGATE pulled to VDD, NGATE and SENSE to VSS, the start-up bleed off; IB1 and IB2 carry no current |
+| zh_clockgen | CLK passes the kit's latch clock gate (sg13g2_lgcp_1) with enable = not PD, so only whole CLK-high pulses reach the generator; it rests in phi2, or in phi1 until CLK falls if CLK stops high; STROBE is held low |
+| zh_comparator | in reset, all four latch nodes at VDD, no path to VSS |
+| zh_dac_logic | PD acts as RSTN low: RST high, FRC set, BS low, both integrators cleared |
+| zh_ota | unbiased; CMC falls with the bias, so the CMFB branch carries no current |
+
+The sequence is the one after power-up. PD falls, the bias restarts (IB1 is
+within 1% of its final value 5.5 to 14.1 us later at every corner and both
+supply ends, bias_wake bench, schematic), and the SoC holds RSTN low for at
+least 32 cycles before it releases it midway between CLK edges. The counted
+window then starts as after power-up, and the model is unchanged.
+
+The pd bench runs the whole modulator at -0.275 V DC through this sequence in
+restartable chunks: 34 cycles of reset, 16 decisions, power-down with CLK
+running, stopped high and stopped low for about 40 us each, PD falling with
+RSTN low for 34 more cycles, and the release. The 32 decisions after it are
+compared one by one with tools/loop.py from the cleared state. At -0.275 V the
+ideal loop keeps |y2| at 21.9 mV or more over those decisions, so a
+difference would mean a fault and not a tie. The pd_supply bench runs the same
+sequence up to the end of power-down. Each state's supply current is averaged
+over its last 20 us, after at least 20 us of settling.
+
+| figure | typical | slow | fast | run |
+|---|---|---|---|---|
+| VDD current in power-down, worst state (row pd_supply_current, at most 1 uA, aim 100 nA at typical) | 0.173 uA | 0.162 uA | 0.497 uA | pd at typical and slow, pd_supply at fast, on 1b5053a |
+| with CLK running / stopped high / stopped low | 0.173 / 0.069 / 0.047 | 0.162 / 0.064 / 0.040 | 0.497 / 0.405 / 0.392 | the same |
+| decisions after power-down that differ from the ideal loop (row pd_resume) | 0 of 32 | 0 of 32 | | pd on 1b5053a |
+| least \|y2\| over those decisions | 13.9 mV | 17.6 mV | | the same |
+| IB1 within 1% after PD falls (row pd_wake, at most 50 us, 1.08 and 1.32 V) | 10.8 us | 14.1 us | 6.0 us | bias_wake |
+| zh_bias alone in power-down, 1.08 to 1.32 V | 5.5 to 6.0 nA | 0.34 to 0.38 nA | 77 to 82 nA | bias_wake |
+| zh_dac_logic in reset or power-down, worst of four cases (row dac_reset_current) | 2.7 nA | 0.24 nA | 63 nA | dac_reset |
+
+The typical figure misses the 100 nA aim by a factor of 1.7. With CLK running
+the clock gate's latch and the CLK input buffers switch, and the current was
+still falling by a third across its window, so 0.173 uA is an upper figure.
+Most of the rest is leakage of the long devices, whose drains sit at VDD with
+their gates near VSS. The pd and pd_supply runs in this table simulated the
+comparator from its schematic. The sign-off run, whose figures are in the
+results table, simulates it from its layout.
+
+A planted slip, tests/faults/bias_pd_startup.patch, leaves the start-up bleed
+and its SENSE pull-down of zh_bias on VSS, so the injector conducts in
+power-down. It adds 1.7 to 32 uA to the bias alone (bias_wake at every corner
+and supply end), and the sign-off fault check shows that pd_supply_current
+fails with it.
 
 ## Input range
 
