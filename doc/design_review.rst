@@ -332,7 +332,8 @@ the power-down plan found P2 to P4, and building it found P6.
      - low
      - No device was added. In the pd bench both CMC nodes fall with the bias
        and stay at or below 0.21 V in power-down (cmc_pd_max_v, 0.14 V at
-       typical and 0.21 V at slow, run of the pd bench on 1b5053a), where the
+       typical and 0.21 V at slow on 1b5053a, 0.086 V at fast on 0cfdf97),
+       where the
        1u/2u XMCM conducts far less than the 0.17 uA that the whole modulator
        draws there. zh_ota, its layout and cmfb_offset are unchanged.
      - pd bench (figure cmc_pd_max_v), cmfb bench (row cmfb_offset)
@@ -353,6 +354,6 @@ the power-down plan found P2 to P4, and building it found P6.
        the NOR gates conduct: 3.3 uA with CLK stopped low, and rising.
      - high
      - The STROBE gate of zh_clockgen takes PD, so STROBE falls with PD and the
-       comparator rests in reset with its four nodes at VDD. The pd_supply
-       bench at fast then read 0.50 uA at most.
+       comparator rests in reset with its four nodes at VDD. The pd bench at
+       fast then read 0.50 uA at most, 0.39 uA with CLK stopped low.
      - pd_supply bench (row pd_supply_current at fast)

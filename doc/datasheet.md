@@ -155,10 +155,10 @@ over its last 20 us, after at least 20 us of settling.
 
 | figure | typical | slow | fast | run |
 |---|---|---|---|---|
-| VDD current in power-down, worst state (row pd_supply_current, at most 1 uA, aim 100 nA at typical) | 0.173 uA | 0.162 uA | 0.497 uA | pd at typical and slow, pd_supply at fast, on 1b5053a |
-| with CLK running / stopped high / stopped low | 0.173 / 0.069 / 0.047 | 0.162 / 0.064 / 0.040 | 0.497 / 0.405 / 0.392 | the same |
-| decisions after power-down that differ from the ideal loop (row pd_resume) | 0 of 32 | 0 of 32 | | pd on 1b5053a |
-| least \|y2\| over those decisions | 13.9 mV | 17.6 mV | | the same |
+| VDD current in power-down, worst state (row pd_supply_current, at most 1 uA, aim 100 nA at typical) | 0.173 uA | 0.162 uA | 0.498 uA | pd at typical and slow on 1b5053a, at fast on 0cfdf97 |
+| with CLK running / stopped high / stopped low | 0.173 / 0.069 / 0.047 | 0.162 / 0.064 / 0.040 | 0.498 / 0.407 / 0.394 | the same |
+| decisions after power-down that differ from the ideal loop (row pd_resume) | 0 of 32 | 0 of 32 | 0 of 32 | the same |
+| least \|y2\| over those decisions | 13.9 mV | 17.6 mV | 11.6 mV | the same |
 | IB1 within 1% after PD falls (row pd_wake, at most 50 us, 1.08 and 1.32 V) | 10.8 us | 14.1 us | 6.0 us | bias_wake |
 | zh_bias alone in power-down, 1.08 to 1.32 V | 5.5 to 6.0 nA | 0.34 to 0.38 nA | 77 to 82 nA | bias_wake |
 | zh_dac_logic in reset or power-down, worst of four cases (row dac_reset_current) | 2.7 nA | 0.24 nA | 63 nA | dac_reset |
@@ -167,9 +167,9 @@ The typical figure misses the 100 nA aim by a factor of 1.7. With CLK running
 the clock gate's latch and the CLK input buffers switch, and the current was
 still falling by a third across its window, so 0.173 uA is an upper figure.
 Most of the rest is leakage of the long devices, whose drains sit at VDD with
-their gates near VSS. The pd and pd_supply runs in this table simulated the
-comparator from its schematic. The sign-off run, whose figures are in the
-results table, simulates it from its layout.
+their gates near VSS. The typical and slow pd runs in this table simulated the
+comparator from its schematic and the fast one from its layout, as the
+sign-off run does (results table).
 
 A planted slip, tests/faults/bias_pd_startup.patch, leaves the start-up bleed
 and its SENSE pull-down of zh_bias on VSS, so the injector conducts in
