@@ -313,3 +313,14 @@ proc wire_rows {} {
 
 proc mos_entry {instance cell d g s} { return [list $instance $cell [list D $d G $g S $s B [bulk $cell]]] }
 proc bulk {cell} { return [expr {[string match *pmos* $cell] ? "VDD" : "VSS"}] }
+
+# Port labels near the top of each listed net's spine
+proc label_ports {spines nets} {
+    array set spine $spines
+    foreach net $nets {
+        lassign $spine($net) x y
+        box values [expr {$x - 0.15}] [expr {$y - 0.6}] [expr {$x + 0.15}] [expr {$y - 0.3}]
+        label $net c metal4
+        port make
+    }
+}

@@ -111,12 +111,7 @@ foreach x $spine_x(STROBE) {
 }
 
 # Ports on the spines
-foreach net {INP INN STROBE DP DN Q QB VDD VSS} {
-    lassign $spine($net) x y
-    box values [expr {$x - 0.15}] [expr {$y - 0.6}] [expr {$x + 0.15}] [expr {$y - 0.3}]
-    label $net c metal4
-    port make
-}
+label_ports [array get spine] {INP INN STROBE DP DN Q QB VDD VSS}
 
 select top cell
 puts "zh_comparator size [box values]"

@@ -118,12 +118,7 @@ load zh_ota
 array set spine [wire_rows]
 
 # Ports on the spines
-foreach net {INP INN OUTP OUTN VCM IB P1 P1B P2 P2B VDD VSS} {
-    lassign $spine($net) x y
-    box values [expr {$x - 0.15}] [expr {$y - 0.6}] [expr {$x + 0.15}] [expr {$y - 0.3}]
-    label $net c metal4
-    port make
-}
+label_ports [array get spine] {INP INN OUTP OUTN VCM IB P1 P1B P2 P2B VDD VSS}
 
 select top cell
 puts "zh_ota size [box values]"

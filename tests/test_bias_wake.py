@@ -1,11 +1,11 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from tools import decks
+from stand_in import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bias_wake.sp"
@@ -33,16 +33,7 @@ bleak VDD VSS i = {leak}
 
 
 def run(tmp_path, cells):
-    source = tmp_path / "bias_wake.sp"
-    source.write_text(DECK.read_text())
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n.temp 27\n.option method=gear\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells)
-    deck = tmp_path / "run.sp"
-    deck.write_text(decks.compose_deck(source, header, netlist))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    return result.stdout + result.stderr
+    return run_deck(tmp_path, DECK, cells)
 
 
 def printed(text, name):

@@ -1,9 +1,9 @@
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from tools import decks
+from stand_in import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dac_reset.sp"
@@ -47,16 +47,7 @@ def logic(load, reset="max(v(VDD) - v(RSTN), v(PD))"):
 
 
 def run(tmp_path, cells, deck_text=None):
-    source = tmp_path / "dac_reset.sp"
-    source.write_text(deck_text or DECK.read_text())
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n.temp 27\n.option method=gear\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells)
-    deck = tmp_path / "run.sp"
-    deck.write_text(decks.compose_deck(source, header, netlist))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    return result.stdout + result.stderr
+    return run_deck(tmp_path, DECK, cells, deck_text)
 
 
 def by_level(low_ua, high_ua):
