@@ -562,14 +562,15 @@ and SENSE took about 140 us to leak away (hand decks on zh_bias alone). A
 minimum-size NMOS on SENSE, gated by PD, now holds it low.
 
 **Comparator latched on collapsed inputs.** The plan let the comparator rest
-latched in power-down, with STROBE high. At fast, 70 C, both integrator
-outputs fall to about 20 mV once the op-amps lose their bias, the input pair
-turns off, and the latch nodes drift to where the NOR gates conduct. With CLK
-stopped low the whole modulator drew 3.3 uA and still rising, 3.1 uA of it in
-the comparator (the last chunk of the pd_supply sequence at fast, rerun with
-the supply split by block, schematic cells). The STROBE gate of zh_clockgen is now an a221oi with PD on its B
-inputs, so STROBE falls with PD and the comparator rests in reset with all four
-nodes at VDD. The pd_supply bench at fast then read 0.50 uA at most.
+latched in power-down, with STROBE high. At fast, 70 C, both integrator outputs
+fall to about 20 mV once the op-amps lose their bias, the input pair turns off,
+and the latch nodes drift to where the NOR gates conduct. With CLK stopped low
+the whole modulator drew 3.3 uA and still rising, 3.1 uA of it in the
+comparator (the last chunk of the pd_supply sequence at fast, rerun with the
+supply split by block, schematic cells). The STROBE gate of zh_clockgen is now
+an a221oi with PD on its B inputs, so STROBE falls with PD and the comparator
+rests in reset with all four nodes at VDD. The pd_supply bench at fast then
+read 0.50 uA at most.
 
 **PD overlapped the int2 DAC selects.** When PD rose during phi1, the forced
 flag of zh_dac_logic rose over a few ns through its 0.15u/2u keeper, and S2N

@@ -102,9 +102,9 @@ outside sign-off on mismatch sample 1 at fast, read 1.015 mV.
 ## Mismatch
 
 The cds_offset row is judged over 40 mismatch samples at typical and at slow in
-every sign-off run. Two more blocks were run once with 40 samples (fixed seeds,
-`signoff sim --samples 40`, extracted zh_ota). The rows judge their nominal
-runs.
+every sign-off run. Other blocks were run once with 40 samples (fixed seeds,
+`signoff sim --samples 40`, extracted zh_ota, and the drawn comparator in its
+offset run). The rows judge their nominal runs.
 
 | bench, corner | samples with figures | worst of the samples |
 |---|---|---|
