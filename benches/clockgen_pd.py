@@ -3,26 +3,20 @@
 rerun with a smaller step limit where the transient stopped by chance."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import decks  # noqa: E402
+from tools import decks, restart  # noqa: E402
 
 DECK = ROOT / "benches" / "clockgen_pd.sp"
 CHUNKS = 7
 STEPS = (200e-9, 150e-9, 100e-9, 70e-9, 50e-9, 35e-9)
-STOPPED = re.compile(r"timestep too small", re.IGNORECASE)
 COUNTS = ("edges", "edges_designed", "overlap_edges", "select_edges", "short_edges", "before_sweep",
           "violations")
 LEAST = ("gap_ns", "sweep_gap_ns", "shortest_pulse_ns")
-
-
-class ChunkStopped(Exception):
-    pass
 
 
 def chunk_deck(text, chunk, step):
@@ -36,8 +30,8 @@ def chunk_deck(text, chunk, step):
 
 def chunk_figures(log):
     """Figures of one chunk's log; a chance stop raises ChunkStopped."""
-    if STOPPED.search(log):
-        raise ChunkStopped()
+    if restart.STOPPED.search(log):
+        raise restart.ChunkStopped()
     if decks.last_figure(log, "edges") is not None and re.search(r"^violations = failed$", log, re.MULTILINE):
         raise decks.BenchError("a chunk swept fewer PD edges than designed")
     return decks.read_figures(log, COUNTS + LEAST)
@@ -52,14 +46,8 @@ def combine(chunks):
     return total
 
 
-def ngspice(deck_file, folder):
-    log = folder / (deck_file.stem + ".log")
-    with open(log, "w") as output:
-        subprocess.run(["ngspice", "-b", str(deck_file)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    return log.read_text(errors="replace")
-
-
-def sweep(header, netlist, folder, deck=DECK, chunks=CHUNKS, steps=STEPS, simulate=ngspice, report=print):
+def sweep(header, netlist, folder, deck=DECK, chunks=CHUNKS, steps=STEPS, simulate=restart.ngspice,
+          report=print):
     folder.mkdir(parents=True, exist_ok=True)
     text = decks.compose_deck(deck, header, netlist)
     results, restarts = [], 0
@@ -70,7 +58,7 @@ def sweep(header, netlist, folder, deck=DECK, chunks=CHUNKS, steps=STEPS, simula
             try:
                 results.append(chunk_figures(simulate(deck_file, folder)))
                 break
-            except ChunkStopped:
+            except restart.ChunkStopped:
                 # signoff voids a run whose output holds ngspice's stop message, so it is
                 # reported in other words; the chunk's log keeps it
                 report(f"chunk {chunk} stopped with a {step * 1e9:.0f} ns step limit")
