@@ -280,7 +280,7 @@ bench, wall time from its run folder):
 The modulator bench's wall time adds the ota1, ota2, noise and offset decks and
 the model run. The modulator bench has `minutes = 90`, pd 90, pd_supply 60 and
 clockgen_pd 90. The planted power-down slip reruns pd_supply at every corner.
-In the sign-off run of 6189634 the slow modulator took 8 restarts, six of them
+Of the 80 cds_offset samples, 2 took one restart each. In the sign-off run of 6189634 the slow modulator took 8 restarts, six of them
 at one CLK edge (doc/failures.rst), and none in this one.
 The whole `.ci/run` of 04009b7 took 108 minutes of wall time on 8 cores: 78
 for the rows of zap_hush and 30 for its planted faults, most of it the power-down

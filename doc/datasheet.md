@@ -87,7 +87,7 @@ the load on int1 is the same as with the textbook 0.5 and 0.25.
 | zh_ota | folded cascode, PMOS common-source output with class-AB sinks (gates coupled to the first stage by 1 pF, held at IB by 50 kohm rhigh), 3 pF Miller, SC CMFB; drawn, 125.9 x 192.0 um | see the results table (ota1, ota2, int1_headroom, cmfb; extracted layout, bias from zh_bias) |
 | zh_comparator | StrongARM latch, NOR SR latch; drawn, 30.6 x 56.9 um | decides 1 mV in 1.61 / 3.30 / 1.04 ns (comparator, extracted layout) |
 | zh_clockgen | latch clock gate on CLK, cross-coupled NAND with capacitor delays, STROBE held low in power-down | non-overlap 3.8 / 6.9 / 2.5 ns, early lead 2.0 / 3.7 / 1.3 ns (clockgen) |
-| zh_dac_logic | reset synchroniser and FRC in static flip-flops of our own (pass gates, weak keepers), PD as a second reset, DAC selects, BS buffer | no overlap, forced reset decisions, one reset release (dac_logic); 0.0027 / 0.00024 / 0.063 uA in reset or power-down (dac_reset) |
+| zh_dac_logic | reset synchroniser and FRC in static flip-flops of our own (pass gates, weak keepers), PD as a second reset, DAC selects, BS buffer | no overlap, forced reset decisions, one reset release (dac_logic); 0.0027 / 0.00025 / 0.063 uA in reset or power-down (dac_reset) |
 
 These figures come from the block benches of the sign-off run named in the
 README. The bias_startup figures at a corner are those at its own supply and
@@ -159,9 +159,9 @@ over its last 20 us, after at least 20 us of settling.
 | with CLK running / stopped high / stopped low | 0.173 / 0.069 / 0.047 | 0.162 / 0.064 / 0.040 | 0.498 / 0.407 / 0.394 | the same |
 | decisions after power-down that differ from the ideal loop (row pd_resume) | 0 of 32 | 0 of 32 | 0 of 32 | the same |
 | least \|y2\| over those decisions | 13.9 mV | 17.6 mV | 11.6 mV | the same |
-| IB1 within 1% after PD falls (row pd_wake, at most 50 us, 1.08 and 1.32 V) | 10.8 us | 14.1 us | 6.0 us | bias_wake |
-| zh_bias alone in power-down, 1.08 to 1.32 V | 5.5 to 6.0 nA | 0.34 to 0.38 nA | 77 to 82 nA | bias_wake |
-| zh_dac_logic in reset or power-down, worst of four cases (row dac_reset_current) | 2.7 nA | 0.24 nA | 63 nA | dac_reset |
+| IB1 within 1% after PD falls (row pd_wake, at most 50 us, 1.08 and 1.32 V) | 10.8 us | 14.1 us | 6.0 us | bias_wake, sign-off run |
+| zh_bias alone in power-down, 1.08 to 1.32 V | 5.5 to 6.0 nA | 0.34 to 0.38 nA | 77 to 82 nA | bias_wake, sign-off run |
+| zh_dac_logic in reset or power-down, worst of four cases (row dac_reset_current) | 2.7 nA | 0.25 nA | 63 nA | dac_reset, sign-off run |
 
 The typical figure misses the 100 nA aim by a factor of 1.7. With CLK running
 the clock gate's latch and the CLK input buffers switch, and the current was
