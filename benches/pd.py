@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Whole modulator through power-down in restartable chunks: supply current in power-down
-(supply) and the decisions after it against the ideal loop (resume)."""
+and the decisions after it against the ideal loop."""
 
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -83,23 +82,15 @@ def resume_figures(waves, times):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=("supply", "resume"))
-    args = parser.parse_args(argv)
-
+def main():
     try:
-        header, netlist, folder, _ = decks.signoff_environment(f"build/pd_{args.part}")
+        header, netlist, folder, _ = decks.signoff_environment("build/pd")
         # the supply only enters the deck's levels, not its event times
         times = timing(float(os.environ.get("SIGNOFF_VDD") or 1.2))
-        if args.part == "supply":
-            t_stop = times["resume"]
-        else:
-            t_stop = times["release2"] + (COMPARED + 3.25) * times["period"]
+        t_stop = times["release2"] + (COMPARED + 3.25) * times["period"]
         run = restart.run(DECK, t_stop, boundaries(times, t_stop), SAVES, folder / "chunks", header, netlist)
         values = supply_figures(run.waves, times)
-        if args.part == "resume":
-            values.update(resume_figures(run.waves, times))
+        values.update(resume_figures(run.waves, times))
     except (decks.BenchError, restart.RunError, figures.FigureError) as failure:
         print(f"error: {failure}")
         return 1

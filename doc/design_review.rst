@@ -342,11 +342,11 @@ the power-down plan found P2 to P4, and building it found P6.
        is the only static path. Leakage of the long devices is the larger
        share, about 0.55 uA estimated at fast against 1 uA.
      - low
-     - Plan corrected, and with P6 STROBE does rest low. The pd_supply bench
+     - Plan corrected, and with P6 STROBE does rest low. The pd bench
        reads the whole modulator with CLK running, stopped high and stopped
        low after 20 us of settling, and the worst is the figure.
-     - pd_supply bench (row pd_supply_current, planted fault
-       tests/faults/bias_pd_startup.patch)
+     - pd bench (row pd_supply_current), bias_wake bench (row
+       bias_pd_current, planted fault tests/faults/bias_pd_startup.patch)
    * - P6
      - With STROBE high in power-down the comparator sits latched. At fast,
        70 C, the integrator outputs fall to about 20 mV once the op-amps lose
@@ -356,4 +356,4 @@ the power-down plan found P2 to P4, and building it found P6.
      - The STROBE gate of zh_clockgen takes PD, so STROBE falls with PD and the
        comparator rests in reset with its four nodes at VDD. The pd bench at
        fast then read 0.50 uA at most, 0.39 uA with CLK stopped low.
-     - pd_supply bench (row pd_supply_current at fast)
+     - pd bench (row pd_supply_current at fast)

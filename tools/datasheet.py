@@ -18,7 +18,7 @@ END = "<!-- end of results -->"
 VIEWS = {
     "modulator": "extracted", "sampling": "extracted", "cds_offset": "extracted", "noise": "extracted",
     "ota1": "extracted", "ota2": "extracted", "cmfb": "extracted", "int1_headroom": "extracted",
-    "zh_ota_gain": "extracted", "pd": "extracted", "pd_supply": "extracted", "comparator": "extracted",
+    "zh_ota_gain": "extracted", "pd": "extracted", "comparator": "extracted",
     "switches": "schematic", "bias_startup": "schematic", "bias_wake": "schematic",
     "clockgen": "schematic, comparator extracted", "clockgen_pd": "schematic, comparator extracted",
     "dac_logic": "schematic", "dac_reset": "schematic", "model": "model", "decimator": "RTL",
