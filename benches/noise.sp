@@ -25,19 +25,22 @@ vin in_src 0 0.6 ac 1
 rinp in_src inp 10k
 rinn in_src inn 10k
 
-* phase levels, set below for each phase
+* true phase signals, set below for each phase
 vp1 p1 0 0
-vp1b p1b 0 0
 vp1e p1e 0 0
-vp1eb p1eb 0 0
 vp2 p2 0 0
-vp2b p2b 0 0
 vs1p s1p 0 0
-vs1pb s1pb 0 {vsupply}
 vs1n s1n 0 0
-vs1nb s1nb 0 0
 vrst rst 0 0
-vrstb rstb 0 {vsupply}
+
+* Every complement is taken from its true signal, as the inverters of
+* zh_clockgen and zh_dac_logic do, so that a phase can't hold a gate half on.
+bp1b p1b 0 v = v(vdd) - v(p1)
+bp1eb p1eb 0 v = v(vdd) - v(p1e)
+bp2b p2b 0 v = v(vdd) - v(p2)
+bs1pb s1pb 0 v = v(vdd) - v(s1p)
+bs1nb s1nb 0 v = v(vdd) - v(s1n)
+brstb rstb 0 v = v(vdd) - v(rst)
 
 xbias ib1 ib2 vss vdd vss zh_bias
 xib2 ib2 ib2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -69,10 +72,13 @@ esum mid 0 xint1.vgp xint1.vgn 1
 .control
 set num_threads=1
 
-* phi1: unity feedback, Cs1 on the input
+* phi1: unity feedback, Cs1 on the input, DAC selects low
 alter vp1 dc = vsupply
 alter vp1e dc = vsupply
-alter vp2b dc = vsupply
+alter vp2 dc = 0
+alter vs1p dc = 0
+alter vs1n dc = 0
+alter vrst dc = 0
 op
 let phi1_y1_cm_v = (v(y1p) + v(y1n)) / 2
 echo "phi1_y1_cm_v = $&phi1_y1_cm_v"
@@ -80,13 +86,11 @@ noise v(probe) vin dec 20 1 10g
 
 * phi2: Ci1 on the output, Cs1 on VREFN (d = -1)
 alter vp1 dc = 0
-alter vp1b dc = vsupply
 alter vp1e dc = 0
-alter vp1eb dc = vsupply
 alter vp2 dc = vsupply
-alter vp2b dc = 0
+alter vs1p dc = 0
 alter vs1n dc = vsupply
-alter vs1nb dc = 0
+alter vrst dc = 0
 op
 let phi2_y1_v = v(y1p) - v(y1n)
 echo "phi2_y1_v = $&phi2_y1_v"
