@@ -614,3 +614,31 @@ and the nominal offset is -0.68 mV at typical and -0.45 mV at slow (extracted).
 **Offset bench stopped at a rate jump.** A step in the servo's rate written
 inside a B source stopped two mismatch samples at slow exactly at the jump.
 The rate now comes from its own ramped PWL source.
+
+Noise bench phases
+------------------
+
+**S1NB low in phi1.** The noise deck drove every phase signal and every
+complement from a source of its own, and it held S1NB low in phi1 with S1N low
+as well. The PMOS halves of both S1N gates then conducted and tied the Cs1
+bottom plates towards the references while the input gates sampled. In
+zh_dac_logic S1NB is high in phi1. The deck now sets only P1, P1E, P2, S1P,
+S1N and RST in each phase and takes each complement as VDD less its true
+signal. A test runs the deck on stand-in cells and compares the levels of both
+phases with zh_clockgen and zh_dac_logic. The phi1 noise fell by a fifth and
+the phi2 noise did not change. The figures come from signoff sim of the noise
+bench at each corner, with zh_ota extracted except in the schematic rows.
+
+======================================= ============== ============== ==============
+figure, before / after                  typical        slow           fast
+======================================= ============== ============== ==============
+input_uvrms                             13.43 / 11.88  12.12 / 10.67  15.15 / 13.36
+phi1_sample_uvrms                       117.9 / 94.1   106.9 / 84.7   133.5 / 106.3
+phi2_sample_uvrms                       95.9 / 95.9    86.0 / 86.0    107.5 / 107.5
+input_uvrms, schematic zh_ota           13.31 / 11.75
+phi1_sample_uvrms, schematic zh_ota     116.1 / 92.1
+======================================= ============== ============== ==============
+
+With the new noise the model bench gives a peak SNDR of 80.67, 80.92 and
+80.02 dB at typical, slow and fast, against 80.56, 80.71 and 79.59 dB in the
+last sign-off run.
