@@ -31,11 +31,12 @@ vclk clk_src 0 pulse(0 {vsupply} 20u 2n 2n {high - 2n} {period})
 rclk clk_src clk 50
 xclk clk vss p1 p1b p2 p2b p1e p1eb p2e p2eb strobe vdd vss zh_clockgen
 
-* DAC selects follow the input: d = +1 after a positive input, -1 after a negative one
+* DAC selects follow the input: d = +1 after a positive input, -1 after a negative one.
+* Each complement is taken from its true select, so that the two can't disagree.
 vs1p s1p_src 0 pulse(0 {vsupply} {20u + high + 20n} 2n 2n {low - 60n} {2 * period})
-vs1pb s1pb_src 0 pulse({vsupply} 0 {20u + high + 20n} 2n 2n {low - 60n} {2 * period})
+bs1pb s1pb_src 0 v = v(vdd) - v(s1p_src)
 vs1n s1n_src 0 pulse(0 {vsupply} {20u + period + high + 20n} 2n 2n {low - 60n} {2 * period})
-vs1nb s1nb_src 0 pulse({vsupply} 0 {20u + period + high + 20n} 2n 2n {low - 60n} {2 * period})
+bs1nb s1nb_src 0 v = v(vdd) - v(s1n_src)
 rs1p s1p_src s1p 50
 rs1pb s1pb_src s1pb 50
 rs1n s1n_src s1n 50

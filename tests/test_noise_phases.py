@@ -166,3 +166,26 @@ def test_altered_complement_fails(tmp_path):
 def test_deck_that_does_not_run_fails(tmp_path):
     with pytest.raises(decks.BenchError):
         check_deck(tmp_path, DECK.read_text().replace("noise v(probe) vin", "noise v(nowhere) vin"))
+
+
+SAMPLING = ROOT / "benches" / "sampling.sp"
+
+
+def select_problems(text):
+    """Selects of the sampling deck whose complement is not taken from the true select."""
+    problems = []
+    for select in ("s1p", "s1n"):
+        complement = f"{select}b_src"
+        drivers = [line for line in element_lines(text)
+                   if len(line.split()) > 1 and line.split()[1].lower() == complement]
+        derived = rf"b\w+\s+{complement}\s+0\s+v\s*=\s*v\(vdd\)\s*-\s*v\({select}_src\)"
+        if len(drivers) != 1 or not re.fullmatch(derived, drivers[0], re.IGNORECASE):
+            problems.append(f"{complement} driven by {drivers}")
+    return problems
+
+
+def test_sampling_deck_takes_complements_from_the_selects():
+    assert select_problems(SAMPLING.read_text()) == []
+    pulse = "vs1nb s1nb_src 0 pulse({vsupply} 0 {20u + period + high + 20n} 2n 2n {low - 60n} {2 * period})"
+    text = SAMPLING.read_text().replace("bs1nb s1nb_src 0 v = v(vdd) - v(s1n_src)", pulse)
+    assert select_problems(text) == [f"s1nb_src driven by [{pulse!r}]"]

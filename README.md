@@ -35,12 +35,12 @@ same reset sequence as after power-up (doc/datasheet.md, Power-down).
 zh_ota, the first op-amp with its SC CMFB, is drawn in layout/zh_ota.tcl and
 passes DRC and LVS in its own configuration, signoff/zh_ota.toml. Every bench
 that contains zh_ota (ota1, ota2, sampling, cds_offset, noise, cmfb,
-int1_headroom, modulator, pd, pd_supply, zh_ota_gain and the decks that the
+int1_headroom, modulator, pd, zh_ota_gain and the decks that the
 model bench runs) simulates its capacitance-only extracted netlist.
 zh_comparator is drawn in layout/zh_comparator.tcl and passes in
 signoff/zh_comparator.toml, and every bench that contains it (comparator,
-clockgen, clockgen_pd, ota2, int1_headroom, cds_offset, modulator, pd,
-pd_supply) simulates its extracted netlist as well. All other cells are
+clockgen, clockgen_pd, ota2, int1_headroom, cds_offset, modulator and pd)
+simulates its extracted netlist as well. All other cells are
 simulated from their schematics with estimated wire loads. The view column says which
 (model, schematic, extracted, RTL or routed). The table comes from the
 sign-off run `signoff run signoff/zap_hush.toml` of `.ci/run` on a clean
