@@ -177,7 +177,7 @@ def select_problems(text):
     for select in ("s1p", "s1n"):
         complement = f"{select}b_src"
         drivers = [line for line in element_lines(text)
-                   if len(line.split()) > 1 and line.split()[1].lower() == complement]
+                   if line[0].lower() in "vbei" and line.split()[1].lower() == complement]
         derived = rf"b\w+\s+{complement}\s+0\s+v\s*=\s*v\(vdd\)\s*-\s*v\({select}_src\)"
         if len(drivers) != 1 or not re.fullmatch(derived, drivers[0], re.IGNORECASE):
             problems.append(f"{complement} driven by {drivers}")
