@@ -98,8 +98,8 @@ bphases phases 0 v = min(v(on1), v(on2))
 bselect1 select1 0 v = min(v(s1p), v(s1n))
 bselect2 select2 0 v = min(v(s2p), v(s2n))
 
-* benches/clockgen_pd.py runs one chunk of trials a run, and reruns a chunk that
-* stopped by chance with a smaller step limit
+* benches/clockgen_pd.py sets the chunk of trials of each run, and a smaller step
+* limit where a run stopped by chance
 .csparam chunk=0
 .csparam maxstep=2e-7
 
@@ -122,7 +122,6 @@ let designed = 2 * per_chunk
 let windows = 2 * per_chunk
 let supply = @vdd[dc]
 
-let swept = 0
 let violations = 0
 let overlap_edges = 0
 let select_edges = 0
@@ -132,168 +131,161 @@ let own_gap = 1
 let sweep_gap = 1
 let shortest = 1
 
-let c = chunk
-let chunks = chunk + 1
-while c lt chunks
+* PD edges of this chunk
+let edges = vector(windows)
+let wave = vector(8 * per_chunk + 2) * 0
+let j = 0
+while j lt per_chunk
+  let g = chunk * per_chunk + j
+  let clk_edge = floor(g / per_edge)
+  let m = g - clk_edge * per_edge
+  let offset = (m lt fine) * m * 0.5n + (m ge fine) * ((m - fine) * 200n + 230n)
+  let rise = first + (4 * j + 4 + clk_edge / 2) * period + offset
+  let edges[2 * j] = rise
+  let edges[2 * j + 1] = rise + period
+  let wave[8 * j + 2] = rise
+  let wave[8 * j + 4] = rise + 2n
+  let wave[8 * j + 5] = supply
+  let wave[8 * j + 6] = rise + period
+  let wave[8 * j + 7] = supply
+  let wave[8 * j + 8] = rise + period + 2n
+  let j = j + 1
+end
+alter @vpd[pwl] = wave
+let stop = first + (4 * per_chunk + 3.25) * period
+tran 0.1n $&stop 0 $&maxstep
+let half = v(vdd)[0] / 2
+let last = length(v(pd)) - 1
+let before_last = last - 1
 
-  * PD edges of this chunk
-  let edges = vector(windows)
-  let wave = vector(8 * per_chunk + 2) * 0
-  let j = 0
-  while j lt per_chunk
-    let g = c * per_chunk + j
-    let clk_edge = floor(g / per_edge)
-    let m = g - clk_edge * per_edge
-    let offset = (m lt fine) * m * 0.5n + (m ge fine) * ((m - fine) * 200n + 230n)
-    let rise = first + (4 * j + 4 + clk_edge / 2) * period + offset
-    let edges[2 * j] = rise
-    let edges[2 * j + 1] = rise + period
-    let wave[8 * j + 2] = rise
-    let wave[8 * j + 4] = rise + 2n
-    let wave[8 * j + 5] = supply
-    let wave[8 * j + 6] = rise + period
-    let wave[8 * j + 7] = supply
-    let wave[8 * j + 8] = rise + period + 2n
-    let j = j + 1
-  end
-  alter @vpd[pwl] = wave
-  let stop = first + (4 * per_chunk + 3.25) * period
-  tran 0.1n $&stop 0 $&maxstep
-  let half = v(vdd)[0] / 2
-  let last = length(v(pd)) - 1
-  let before_last = last - 1
+* edges that happened
+let above = v(pd) gt half
+let later = above[1,$&last]
+let earlier = above[0,$&before_last]
+let swept = floor(mean(abs(later - earlier)) * last + 0.5)
 
-  * edges that happened
-  let above = v(pd) gt half
+* least gap in normal operation, cycles 1 to 3
+let k = 2
+while k le 4
+  unlet t1off t2on t2off t1on
+  meas tran t1off when v(on1) = half fall = $&k
+  meas tran t2on when v(on2) = half rise = $&k
+  meas tran t2off when v(on2) = half fall = $&k
+  meas tran t1on when v(on1) = half rise = $&k
+  let gap12 = t2on - t1off
+  let gap21 = t1on - t2off
+  let own_gap = (gap12 lt own_gap) * gap12 + (gap12 ge own_gap) * own_gap
+  let own_gap = (gap21 lt own_gap) * gap21 + (gap21 ge own_gap) * own_gap
+  let k = k + 1
+end
+
+* overlaps of the phases and of each select pair, by the edge they follow
+let flags = vector(3 * windows) * 0
+let kind = 0
+foreach pair phases select1 select2
+  let above = v($pair) gt half
   let later = above[1,$&last]
   let earlier = above[0,$&before_last]
-  let swept = swept + floor(mean(abs(later - earlier)) * last + 0.5)
+  let starts = floor(mean(later gt earlier) * last + 0.5)
+  let before_sweep = before_sweep + above[0]
+  let k = 1
+  while k le starts
+    unlet t_on t_off
+    meas tran t_on when v($pair) = half rise = $&k
+    let window = floor(mean(edges le t_on) * windows + 0.5) - 1
+    if window lt 0
+      let before_sweep = before_sweep + 1
+    else
+      let flags[kind * windows + window] = 1
+    end
 
-  * least gap in normal operation, cycles 1 to 3
-  let k = 2
-  while k le 4
-    unlet t1off t2on t2off t1on
-    meas tran t1off when v(on1) = half fall = $&k
-    meas tran t2on when v(on2) = half rise = $&k
-    meas tran t2off when v(on2) = half fall = $&k
-    meas tran t1on when v(on1) = half rise = $&k
-    let gap12 = t2on - t1off
-    let gap21 = t1on - t2off
-    let own_gap = (gap12 lt own_gap) * gap12 + (gap12 ge own_gap) * own_gap
-    let own_gap = (gap21 lt own_gap) * gap21 + (gap21 ge own_gap) * own_gap
+    * an overlap of the phases stands as a negative gap
+    if (kind eq 0) & (window ge 0)
+      let ends = floor(mean(later lt earlier) * last + 0.5)
+      let overlap = stop - t_on
+      if k le ends
+        meas tran t_off when v($pair) = half fall = $&k
+        let overlap = t_off - t_on
+      end
+      let sweep_gap = (-overlap lt sweep_gap) * (-overlap) + (-overlap ge sweep_gap) * sweep_gap
+    end
     let k = k + 1
   end
+  let kind = kind + 1
+end
 
-  * overlaps of the phases and of each select pair, by the edge they follow
-  let flags = vector(3 * windows) * 0
-  let kind = 0
-  foreach pair phases select1 select2
-    let above = v($pair) gt half
-    let later = above[1,$&last]
-    let earlier = above[0,$&before_last]
-    let starts = floor(mean(later gt earlier) * last + 0.5)
-    let before_sweep = before_sweep + above[0]
-    let k = 1
-    while k le starts
-      unlet t_on t_off
-      meas tran t_on when v($pair) = half rise = $&k
-      let window = floor(mean(edges le t_on) * windows + 0.5) - 1
-      if window lt 0
-        let before_sweep = before_sweep + 1
-      else
-        let flags[kind * windows + window] = 1
+* gaps after the PD edges where the phases do not overlap
+set other = on2
+foreach phase on1 on2
+  let above = v($phase) gt half
+  let later = above[1,$&last]
+  let earlier = above[0,$&before_last]
+  let starts = floor(mean(later gt earlier) * last + 0.5)
+  let k = 1
+  while k le starts
+    unlet t_on t_other_off t_other_on
+    meas tran t_on when v($phase) = half rise = $&k
+    if t_on gt edges[0]
+      meas tran t_other_off when v($other) = half fall = last to = $&t_on
+      meas tran t_other_on when v($other) = half rise = last to = $&t_on
+      if t_other_off gt t_other_on
+        let gap = t_on - t_other_off
+        let sweep_gap = (gap lt sweep_gap) * gap + (gap ge sweep_gap) * sweep_gap
       end
-
-      * an overlap of the phases stands as a negative gap
-      if (kind eq 0) & (window ge 0)
-        let ends = floor(mean(later lt earlier) * last + 0.5)
-        let overlap = stop - t_on
-        if k le ends
-          meas tran t_off when v($pair) = half fall = $&k
-          let overlap = t_off - t_on
-        end
-        let sweep_gap = (-overlap lt sweep_gap) * (-overlap) + (-overlap ge sweep_gap) * sweep_gap
-      end
-      let k = k + 1
     end
-    let kind = kind + 1
+    let k = k + 1
   end
+  set other = on1
+end
 
-  * gaps after the PD edges where the phases do not overlap
-  set other = on2
-  foreach phase on1 on2
-    let above = v($phase) gt half
-    let later = above[1,$&last]
-    let earlier = above[0,$&before_last]
-    let starts = floor(mean(later gt earlier) * last + 0.5)
-    let k = 1
-    while k le starts
-      unlet t_on t_other_off t_other_on
-      meas tran t_on when v($phase) = half rise = $&k
-      if t_on gt edges[0]
-        meas tran t_other_off when v($other) = half fall = last to = $&t_on
-        meas tran t_other_on when v($other) = half rise = last to = $&t_on
-        if t_other_off gt t_other_on
-          let gap = t_on - t_other_off
-          let sweep_gap = (gap lt sweep_gap) * gap + (gap ge sweep_gap) * sweep_gap
+* P1 and P2 pulses, by the edge before their end
+let short = vector(windows) * 0
+foreach phase p1 p2
+  let above = v($phase) gt half
+  let later = above[1,$&last]
+  let earlier = above[0,$&before_last]
+  let starts = floor(mean(later gt earlier) * last + 0.5)
+  let ends = floor(mean(later lt earlier) * last + 0.5)
+  let high_first = above[0]
+  let k = 1
+  while k le starts
+    let end_number = k + high_first
+    if end_number le ends
+      unlet t_up t_down
+      meas tran t_up when v($phase) = half rise = $&k
+      meas tran t_down when v($phase) = half fall = $&end_number
+      let width = t_down - t_up
+      let window = floor(mean(edges le t_down) * windows + 0.5) - 1
+      if window ge 0
+        let shortest = (width lt shortest) * width + (width ge shortest) * shortest
+        if width lt own_gap
+          let short[window] = 1
         end
       end
-      let k = k + 1
     end
-    set other = on1
+    let k = k + 1
   end
+end
 
-  * P1 and P2 pulses, by the edge before their end
-  let short = vector(windows) * 0
-  foreach phase p1 p2
-    let above = v($phase) gt half
-    let later = above[1,$&last]
-    let earlier = above[0,$&before_last]
-    let starts = floor(mean(later gt earlier) * last + 0.5)
-    let ends = floor(mean(later lt earlier) * last + 0.5)
-    let high_first = above[0]
-    let k = 1
-    while k le starts
-      let end_number = k + high_first
-      if end_number le ends
-        unlet t_up t_down
-        meas tran t_up when v($phase) = half rise = $&k
-        meas tran t_down when v($phase) = half fall = $&end_number
-        let width = t_down - t_up
-        let window = floor(mean(edges le t_down) * windows + 0.5) - 1
-        if window ge 0
-          let shortest = (width lt shortest) * width + (width ge shortest) * shortest
-          if width lt own_gap
-            let short[window] = 1
-          end
-        end
-      end
-      let k = k + 1
-    end
+* tally by edge
+let w = 0
+while w lt windows
+  let overlapped = flags[w]
+  let selected = (flags[windows + w] + flags[2 * windows + w]) gt 0
+  let cut = short[w]
+  let overlap_edges = overlap_edges + overlapped
+  let select_edges = select_edges + selected
+  let short_edges = short_edges + cut
+  if (overlapped + selected + cut) gt 0
+    let violations = violations + 1
+    let g = chunk * per_chunk + floor(w / 2)
+    let clk_edge = floor(g / per_edge)
+    let m = g - clk_edge * per_edge
+    let offset_ns = ((m lt fine) * m * 0.5n + (m ge fine) * ((m - fine) * 200n + 230n)) * 1e9
+    let direction = w - 2 * floor(w / 2)
+    echo "PD edge $&direction (0 rising, 1 falling) $&offset_ns ns after CLK edge $&clk_edge (0 rising, 1 falling): overlap $&overlapped, selects $&selected, short pulse $&cut"
   end
-
-  * tally by edge
-  let w = 0
-  while w lt windows
-    let overlapped = flags[w]
-    let selected = (flags[windows + w] + flags[2 * windows + w]) gt 0
-    let cut = short[w]
-    let overlap_edges = overlap_edges + overlapped
-    let select_edges = select_edges + selected
-    let short_edges = short_edges + cut
-    if (overlapped + selected + cut) gt 0
-      let violations = violations + 1
-      let g = c * per_chunk + floor(w / 2)
-      let clk_edge = floor(g / per_edge)
-      let m = g - clk_edge * per_edge
-      let offset_ns = ((m lt fine) * m * 0.5n + (m ge fine) * ((m - fine) * 200n + 230n)) * 1e9
-      let direction = w - 2 * floor(w / 2)
-      echo "PD edge $&direction (0 rising, 1 falling) $&offset_ns ns after CLK edge $&clk_edge (0 rising, 1 falling): overlap $&overlapped, selects $&selected, short pulse $&cut"
-    end
-    let w = w + 1
-  end
-  destroy $curplot
-  let c = c + 1
+  let w = w + 1
 end
 
 let violations = violations + before_sweep
