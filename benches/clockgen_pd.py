@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Power-down edge sweep of benches/clockgen_pd.sp, one chunk of trials a run, each chunk
-rerun with a smaller step limit where the transient stopped by chance."""
+"""One chunk of the power-down edge sweep of benches/clockgen_pd.sp, rerun with a smaller step
+limit where the transient stopped by chance."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,10 +14,31 @@ from tools import decks, restart  # noqa: E402
 
 DECK = ROOT / "benches" / "clockgen_pd.sp"
 CHUNKS = 7
+EDGES_PER_CHUNK = 40
 STEPS = (200e-9, 150e-9, 100e-9, 70e-9, 50e-9, 35e-9)
-COUNTS = ("edges", "edges_designed", "overlap_edges", "select_edges", "short_edges", "before_sweep",
-          "violations")
-LEAST = ("gap_ns", "sweep_gap_ns", "shortest_pulse_ns")
+FIGURES = ("edges", "edges_designed", "overlap_edges", "select_edges", "short_edges", "before_sweep",
+           "gap_ns", "sweep_gap_ns", "shortest_pulse_ns", "violations")
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def chunk_index(environment=None, chunks=CHUNKS):
+    """The chunk of this run, from the row's `at` sweep (SIGNOFF_CHUNK)."""
+    environment = os.environ if environment is None else environment
+    text = (environment.get("SIGNOFF_CHUNK") or "").strip()
+    if not text:
+        raise decks.BenchError(f"SIGNOFF_CHUNK must hold the chunk index, 0 to {chunks - 1}")
+
+    # signoff passes an `at` value given on its command line as a float (0.0)
+    try:
+        value = float(text)
+    except ValueError:
+        raise decks.BenchError(f"SIGNOFF_CHUNK is not a chunk index: {text!r}") from None
+    if not value.is_integer() or not 0 <= value < chunks:
+        raise decks.BenchError(f"SIGNOFF_CHUNK = {text} is not a chunk index from 0 to {chunks - 1}")
+    return int(value)
 
 
 def chunk_deck(text, chunk, step):
@@ -32,55 +54,48 @@ def chunk_figures(log):
     """Figures of one chunk's log; a chance stop raises ChunkStopped."""
     if restart.STOPPED.search(log):
         raise restart.ChunkStopped()
-    if decks.last_figure(log, "edges") is not None and re.search(r"^violations = failed$", log, re.MULTILINE):
-        raise decks.BenchError("a chunk swept fewer PD edges than designed")
-    return decks.read_figures(log, COUNTS + LEAST)
+    if re.search(r"^violations = failed$", log, re.MULTILINE):
+        raise decks.BenchError("the chunk swept fewer PD edges than designed")
+    values = decks.read_figures(log, FIGURES)
+    if values["edges_designed"] != EDGES_PER_CHUNK:
+        raise decks.BenchError(f"the deck designs {values['edges_designed']:g} PD edges a chunk, "
+                               f"not {EDGES_PER_CHUNK}")
+    if values["edges"] != values["edges_designed"]:
+        raise decks.BenchError(f"the chunk swept {values['edges']:g} of its {EDGES_PER_CHUNK} PD edges")
+    return values
 
 
-def combine(chunks):
-    """Sums of the counts and least of the times over the chunks' figures."""
-    if not chunks:
-        raise decks.BenchError("no chunk ran")
-    total = {name: sum(figures[name] for figures in chunks) for name in COUNTS}
-    total.update({name: min(figures[name] for figures in chunks) for name in LEAST})
-    return total
-
-
-def sweep(header, netlist, folder, deck=DECK, chunks=CHUNKS, steps=STEPS, simulate=restart.ngspice,
-          report=print):
+def run_chunk(header, netlist, folder, chunk, deck=DECK, steps=STEPS, simulate=restart.ngspice, report=say):
+    """Figures of one chunk and the number of restarts it took."""
+    if not steps:
+        raise decks.BenchError("no step limits to try")
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = decks.compose_deck(deck, header, netlist)
-    results, restarts = [], 0
-    for chunk in range(chunks):
-        for attempt, step in enumerate(steps):
-            deck_file = folder / f"chunk{chunk}_{attempt}.sp"
-            deck_file.write_text(chunk_deck(text, chunk, step))
-            try:
-                results.append(chunk_figures(simulate(deck_file, folder)))
-                break
-            except restart.ChunkStopped:
-                # signoff voids a run whose output holds ngspice's stop message, so it is
-                # reported in other words; the chunk's log keeps it
-                report(f"chunk {chunk} stopped with a {step * 1e9:.0f} ns step limit")
-                if attempt + 1 == len(steps):
-                    raise decks.BenchError(f"chunk {chunk} stopped at every step limit") from None
-                restarts += 1
-    return combine(results), restarts
+    for attempt, step in enumerate(steps):
+        deck_file = folder / f"chunk{chunk}_{attempt}.sp"
+        deck_file.write_text(chunk_deck(text, chunk, step))
+        try:
+            return chunk_figures(simulate(deck_file, folder)), attempt
+        except restart.ChunkStopped:
+            # signoff voids a run whose output holds ngspice's stop message, so the stop is
+            # reported in other words; the chunk's log keeps the message
+            report(f"chunk {chunk} stopped by chance with a {step * 1e9:.0f} ns step limit "
+                   f"(see {deck_file.with_suffix('.log').name})")
+    raise decks.BenchError(f"chunk {chunk} stopped at every step limit down to {steps[-1] * 1e9:.0f} ns")
 
 
-def main():
+def main(simulate=restart.ngspice):
     try:
-        header, netlist, folder, _ = decks.signoff_environment("build/clockgen_pd")
-        values, restarts = sweep(header, netlist, folder)
+        chunk = chunk_index()
+        header, netlist, folder, _ = decks.signoff_environment(f"build/clockgen_pd/chunk{chunk}")
+        values, restarts = run_chunk(header, netlist, folder, chunk, simulate=simulate)
     except decks.BenchError as failure:
-        print(f"error: {failure}")
+        say(f"error: {failure}")
         return 1
-    for name in COUNTS + LEAST:
-        print(f"{name} = {values[name]:.6g}")
-    print(f"restarts = {restarts}")
-    if values["edges"] != values["edges_designed"]:
-        print("error: the sweep covered fewer PD edges than designed")
-        return 1
+    for name in FIGURES:
+        say(f"{name} = {values[name]:.6g}")
+    say(f"restarts = {restarts}")
     return 0
 
 

@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import clockgen_pd  # noqa: E402
 
 DECK = ROOT / "benches" / "clockgen_pd.sp"
-FIGURES = ("edges", "overlap_edges", "select_edges", "short_edges", "gap_ns", "violations")
 
 
 def step(expression):
@@ -65,8 +64,8 @@ c1 PLUS MINUS {c}
 
 
 class Sweep:
-    """The whole sweep through benches/clockgen_pd.py: its figures as the bench prints them
-    (and an error line where it fails), and the text of every chunk's log."""
+    """Every chunk of the sweep through benches/clockgen_pd.py, one run each as signoff places
+    them: the figures of each chunk, the failures, and the text of every log."""
 
     def __init__(self, tmp_path, cells, deck_text=None):
         source = tmp_path / "clockgen_pd.sp"
@@ -75,124 +74,211 @@ class Sweep:
         header.write_text(".param vdd=1.2\n.temp 27\n.option method=gear\n")
         netlist = tmp_path / "cells.spice"
         netlist.write_text(cells)
-        try:
-            values, _ = clockgen_pd.sweep(header, netlist, tmp_path / "run", deck=source)
-            self.text = "\n".join(f"{name} = {value}" for name, value in values.items())
-        except decks.BenchError as failure:
-            self.text = f"error: {failure}\nviolations = failed"
-        self.logs = "\n".join(log.read_text() for log in sorted((tmp_path / "run").glob("*.log")))
+        self.chunks, self.failures = [], []
+        for chunk in range(clockgen_pd.CHUNKS):
+            try:
+                values, _ = clockgen_pd.run_chunk(header, netlist, tmp_path / f"chunk{chunk}", chunk, deck=source,
+                                                  report=lambda text: None)
+                self.chunks.append(values)
+            except decks.BenchError as failure:
+                self.failures.append(str(failure))
+        self.logs = "\n".join(log.read_text() for log in sorted(tmp_path.glob("chunk*/*.log")))
 
-
-def run(tmp_path, cells, deck_text=None):
-    sweep = Sweep(tmp_path, cells, deck_text)
-    return sweep.logs + "\n" + sweep.text
+    def each(self, name):
+        assert not self.failures, self.failures
+        return [values[name] for values in self.chunks]
 
 
 def test_clean_generator_sweeps_every_edge(tmp_path):
-    figures = decks.read_figures(run(tmp_path, OTHER_CELLS + clockgen() + logic()), FIGURES)
-    assert figures["edges"] == 280
-    assert figures["gap_ns"] == pytest.approx(1.6, abs=0.05)
-    assert figures["violations"] == 0
+    sweep = Sweep(tmp_path, OTHER_CELLS + clockgen() + logic())
+    assert sweep.each("edges") == [40] * 7
+    assert sweep.each("edges_designed") == [40] * 7
+    assert sweep.each("gap_ns") == pytest.approx([1.6] * 7, abs=0.05)
+    assert sweep.each("violations") == [0] * 7
 
 
 # A plain gate cuts phase 1 once PD passes half supply, 1 ns into its ramp. After a
 # rising CLK edge that leaves pulses of offset - 0.8 ns, shorter than the 1.6 ns gap
-# for the offsets 1, 1.5 and 2 ns.
+# for the offsets 1, 1.5 and 2 ns, which are all trials of chunk 0.
 def test_plain_gate_runts_are_counted(tmp_path):
     gate = step("0.5 * v(VDD) - v(PD)")
-    text = run(tmp_path, OTHER_CELLS + clockgen(gate) + logic())
-    figures = decks.read_figures(text, FIGURES)
-    assert figures["short_edges"] == 3
-    assert figures["overlap_edges"] == 0
-    assert figures["violations"] == 3
-    assert "PD edge 0 (0 rising, 1 falling) 1.5 ns after CLK edge 0" in text
+    sweep = Sweep(tmp_path, OTHER_CELLS + clockgen(gate) + logic())
+    assert sweep.each("short_edges") == [3, 0, 0, 0, 0, 0, 0]
+    assert sweep.each("overlap_edges") == [0] * 7
+    assert sweep.each("violations") == [3, 0, 0, 0, 0, 0, 0]
+    assert "PD edge 0 (0 rising, 1 falling) 1.5 ns after CLK edge 0" in sweep.logs
 
 
-# Both cases below overlap after each of the 140 rising PD edges. The falling PD
-# edges 1 and 1.5 ns after a falling CLK edge start an overlap of their own, because
-# PD is still above 0.6 VDD when phase 2 comes on 1.8 ns into the CLK ramp.
+# Both cases below overlap after each of the 140 rising PD edges, 20 a chunk. The
+# falling PD edges 1 and 1.5 ns after a falling CLK edge (trials 72 and 73, in chunk
+# 3) start an overlap of their own, because PD is still above 0.6 VDD when phase 2
+# comes on 1.8 ns into the CLK ramp.
 def test_phase_overlap_is_counted(tmp_path):
-    text = run(tmp_path, OTHER_CELLS + clockgen(hold="v(PD) / v(VDD)") + logic())
-    figures = decks.read_figures(text, FIGURES + ("sweep_gap_ns",))
-    assert figures["overlap_edges"] == 142
-    assert figures["sweep_gap_ns"] < -1000
-    assert figures["violations"] == 142
-    assert "PD edge 1 (0 rising, 1 falling) 1.5 ns after CLK edge 1" in text
+    sweep = Sweep(tmp_path, OTHER_CELLS + clockgen(hold="v(PD) / v(VDD)") + logic())
+    assert sweep.each("overlap_edges") == [20, 20, 20, 22, 20, 20, 20]
+    assert max(sweep.each("sweep_gap_ns")) < -1000
+    assert sweep.each("violations") == [20, 20, 20, 22, 20, 20, 20]
+    assert "PD edge 1 (0 rising, 1 falling) 1.5 ns after CLK edge 1" in sweep.logs
 
 
 def test_select_overlap_is_counted_once_per_edge(tmp_path):
-    figures = decks.read_figures(run(tmp_path, OTHER_CELLS + clockgen() + logic("v(P2) * v(PD) / v(VDD)")), FIGURES)
-    assert figures["select_edges"] == 142
-    assert figures["overlap_edges"] == 0
-    assert figures["violations"] == 142
+    sweep = Sweep(tmp_path, OTHER_CELLS + clockgen() + logic("v(P2) * v(PD) / v(VDD)"))
+    assert sweep.each("select_edges") == [20, 20, 20, 22, 20, 20, 20]
+    assert sweep.each("overlap_edges") == [0] * 7
+    assert sweep.each("violations") == [20, 20, 20, 22, 20, 20, 20]
 
 
 def test_missing_cell_fails(tmp_path):
-    with pytest.raises(decks.BenchError):
-        decks.read_figures(run(tmp_path, OTHER_CELLS + clockgen()), ("violations",))
+    sweep = Sweep(tmp_path, OTHER_CELLS + clockgen())
+    assert len(sweep.failures) == 7
+    assert not sweep.chunks
 
 
 def test_edges_that_never_come_fail(tmp_path):
     text = DECK.read_text()
     assert text.count("alter @vpd[pwl] = wave") == 1
-    output = run(tmp_path, OTHER_CELLS + clockgen() + logic(), text.replace("alter @vpd[pwl] = wave", ""))
-    assert "violations = failed" in output
+    sweep = Sweep(tmp_path, OTHER_CELLS + clockgen() + logic(), text.replace("alter @vpd[pwl] = wave", ""))
+    assert sweep.failures == ["the chunk swept fewer PD edges than designed"] * 7
+    assert "violations = failed" in sweep.logs
+
+
+def test_chunk_index_from_the_environment():
+    for text, chunk in (("0", 0), ("3", 3), ("6", 6), ("2.0", 2), (" 5 ", 5)):
+        assert clockgen_pd.chunk_index({"SIGNOFF_CHUNK": text}) == chunk
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_CHUNK": ""}, {"SIGNOFF_CHUNK": "x"},
+                                         {"SIGNOFF_CHUNK": "1.5"}, {"SIGNOFF_CHUNK": "nan"},
+                                         {"SIGNOFF_CHUNK": "inf"}, {"SIGNOFF_CHUNK": "1 2"},
+                                         {"SIGNOFF_CHUNK": "7"}, {"SIGNOFF_CHUNK": "-1"},
+                                         {"SIGNOFF_CHUNK": "70"}, {"SIGNOFF_VDD": "1.2"}])
+def test_a_missing_garbled_or_out_of_range_chunk_index_fails(environment):
     with pytest.raises(decks.BenchError):
-        decks.read_figures(output, ("violations",))
+        clockgen_pd.chunk_index(environment)
+
+
+def test_chunk_deck_sets_chunk_and_step_once():
+    text = DECK.read_text()
+    deck = clockgen_pd.chunk_deck(text, 5, 70e-9)
+    assert ".csparam chunk=5\n" in deck and ".csparam maxstep=7e-08\n" in deck
+    with pytest.raises(decks.BenchError):
+        clockgen_pd.chunk_deck(text.replace(".csparam maxstep=", "* maxstep="), 5, 70e-9)
+    with pytest.raises(decks.BenchError):
+        clockgen_pd.chunk_deck(text + ".csparam chunk=0\n", 5, 70e-9)
 
 
 def stopped_log():
     return "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
 
 
-def chunk_log(violations=0, gap=3.7):
-    values = {"edges": 40, "edges_designed": 40, "overlap_edges": violations, "select_edges": 0,
+def chunk_log(violations=0, gap=3.7, edges=40, designed=40):
+    values = {"edges": edges, "edges_designed": designed, "overlap_edges": violations, "select_edges": 0,
               "short_edges": 0, "before_sweep": 0, "violations": violations, "gap_ns": gap,
               "sweep_gap_ns": gap, "shortest_pulse_ns": 1000}
     return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
 
 
-def test_a_stopped_chunk_reruns_with_the_next_step(tmp_path):
-    logs = iter([chunk_log(), stopped_log(), stopped_log(), chunk_log(2, 2.5)])
-    steps = []
+def stop_free(line):
+    """A printed line that signoff does not take for an ngspice error."""
+    return "timestep too small" not in line.lower() and not line.lower().lstrip().startswith("error")
 
-    def simulate(deck_file, folder):
-        steps.append(deck_file.read_text().split(".csparam maxstep=")[1].split()[0])
-        return next(logs)
 
+class FakeSimulator:
+    """Hands out the given logs in turn and keeps the chunk and step limit of each deck."""
+
+    def __init__(self, logs):
+        self.logs = iter(logs)
+        self.decks = []
+
+    def __call__(self, deck_file, folder):
+        text = deck_file.read_text()
+        chunk = text.split(".csparam chunk=")[1].split()[0]
+        step = text.split(".csparam maxstep=")[1].split()[0]
+        self.decks.append((deck_file.name, chunk, step))
+        return next(self.logs)
+
+
+def empty_cells(tmp_path):
     (tmp_path / "h.spice").write_text("")
     (tmp_path / "c.spice").write_text("")
-    values, restarts = clockgen_pd.sweep(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "run",
-                                         chunks=2, simulate=simulate, report=lambda text: None)
+    return tmp_path / "h.spice", tmp_path / "c.spice"
+
+
+def test_a_stopped_chunk_reruns_with_the_next_step(tmp_path):
+    simulate = FakeSimulator([stopped_log(), stopped_log(), chunk_log(2, 2.5)])
+    reports = []
+    values, restarts = clockgen_pd.run_chunk(*empty_cells(tmp_path), tmp_path / "run", 4, simulate=simulate,
+                                             report=reports.append)
+    assert simulate.decks == [("chunk4_0.sp", "4", "2e-07"), ("chunk4_1.sp", "4", "1.5e-07"),
+                              ("chunk4_2.sp", "4", "1e-07")]
     assert restarts == 2
-    assert steps == ["2e-07", "2e-07", "1.5e-07", "1e-07"]
-    assert values["edges"] == 80
+    assert values["edges"] == 40
     assert values["violations"] == 2
     assert values["gap_ns"] == pytest.approx(2.5)
-
-
-def test_combine_takes_sums_and_least_in_either_order():
-    first, second = decks.read_figures(chunk_log(1, 3.0), clockgen_pd.COUNTS + clockgen_pd.LEAST), \
-        decks.read_figures(chunk_log(0, 2.0), clockgen_pd.COUNTS + clockgen_pd.LEAST)
-    for order in ([first, second], [second, first]):
-        values = clockgen_pd.combine(order)
-        assert values["violations"] == 1
-        assert values["edges"] == 80
-        assert values["gap_ns"] == pytest.approx(2.0)
-    with pytest.raises(decks.BenchError):
-        clockgen_pd.combine([])
+    assert len(reports) == 2
+    assert "200 ns" in reports[0] and "150 ns" in reports[1]
+    assert all(stop_free(line) for line in reports)
 
 
 def test_a_chunk_that_always_stops_fails(tmp_path):
-    (tmp_path / "h.spice").write_text("")
-    (tmp_path / "c.spice").write_text("")
+    simulate = FakeSimulator([stopped_log()] * len(clockgen_pd.STEPS))
+    reports = []
     with pytest.raises(decks.BenchError):
-        clockgen_pd.sweep(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "run", chunks=1,
-                          simulate=lambda deck, folder: stopped_log(), report=lambda text: None)
+        clockgen_pd.run_chunk(*empty_cells(tmp_path), tmp_path / "run", 0, simulate=simulate,
+                              report=reports.append)
+    assert [step for _, _, step in simulate.decks] == [f"{step:.4g}" for step in clockgen_pd.STEPS]
+    assert len(reports) == len(clockgen_pd.STEPS)
+
+
+def test_a_chunk_with_fewer_edges_fails(tmp_path):
+    for log in (chunk_log(edges=38), chunk_log(edges=41), chunk_log(edges=30, designed=30),
+                chunk_log().replace("violations = 0", "violations = failed")):
+        with pytest.raises(decks.BenchError):
+            clockgen_pd.run_chunk(*empty_cells(tmp_path), tmp_path / "run", 1, simulate=FakeSimulator([log]),
+                                  report=lambda text: None)
 
 
 def test_a_garbled_chunk_log_fails():
     with pytest.raises(decks.BenchError):
         clockgen_pd.chunk_figures(chunk_log().replace("gap_ns = 3.7", "gap_ns = x"))
     with pytest.raises(decks.BenchError):
-        clockgen_pd.chunk_figures("edges = 30\nviolations = failed\n")
+        clockgen_pd.chunk_figures(chunk_log().replace("shortest_pulse_ns = 1000\n", ""))
+    with pytest.raises(decks.BenchError):
+        clockgen_pd.chunk_figures("Error: unknown subckt: xclock\n" + chunk_log())
+
+
+def signoff_run(tmp_path, monkeypatch, chunk):
+    header, netlist = empty_cells(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    if chunk is None:
+        monkeypatch.delenv("SIGNOFF_CHUNK", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CHUNK", chunk)
+
+
+def test_a_run_prints_its_chunk_figures_and_the_stop_in_other_words(tmp_path, monkeypatch, capsys):
+    signoff_run(tmp_path, monkeypatch, "3.0")
+    simulate = FakeSimulator([stopped_log(), chunk_log(1, 2.5)])
+    assert clockgen_pd.main(simulate=simulate) == 0
+    output = capsys.readouterr().out
+    assert [chunk for _, chunk, _ in simulate.decks] == ["3", "3"]
+    values = decks.read_figures(output, clockgen_pd.FIGURES + ("restarts",))
+    assert values["edges"] == 40
+    assert values["violations"] == 1
+    assert values["gap_ns"] == pytest.approx(2.5)
+    assert values["restarts"] == 1
+    assert "chunk 3 stopped" in output
+    assert all(stop_free(line) for line in output.splitlines())
+
+
+@pytest.mark.parametrize("chunk, logs", [(None, []), ("7", []), ("2", [stopped_log()] * len(clockgen_pd.STEPS)),
+                                         ("2", [chunk_log(edges=39)])])
+def test_a_failed_run_says_so_and_exits_non_zero(tmp_path, monkeypatch, capsys, chunk, logs):
+    signoff_run(tmp_path, monkeypatch, chunk)
+    assert clockgen_pd.main(simulate=FakeSimulator(logs)) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("error: ")
+    assert all(stop_free(line) for line in lines[:-1])
+    assert not any(line.startswith("violations = ") for line in lines)
