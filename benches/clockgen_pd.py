@@ -4,6 +4,7 @@ limit where the transient stopped by chance."""
 
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -90,12 +91,14 @@ def main(simulate=restart.ngspice):
         chunk = chunk_index()
         header, netlist, folder, _ = decks.signoff_environment(f"build/clockgen_pd/chunk{chunk}")
         values, restarts = run_chunk(header, netlist, folder, chunk, simulate=simulate)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     except decks.BenchError as failure:
         say(f"error: {failure}")
         return 1
     for name in FIGURES:
         say(f"{name} = {values[name]:.6g}")
     say(f"restarts = {restarts}")
+    say(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
 

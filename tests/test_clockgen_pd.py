@@ -264,11 +264,12 @@ def test_a_run_prints_its_chunk_figures_and_the_stop_in_other_words(tmp_path, mo
     assert clockgen_pd.main(simulate=simulate) == 0
     output = capsys.readouterr().out
     assert [chunk for _, chunk, _ in simulate.decks] == ["3", "3"]
-    values = decks.read_figures(output, clockgen_pd.FIGURES + ("restarts",))
+    values = decks.read_figures(output, clockgen_pd.FIGURES + ("restarts", "cpu_min"))
     assert values["edges"] == 40
     assert values["violations"] == 1
     assert values["gap_ns"] == pytest.approx(2.5)
     assert values["restarts"] == 1
+    assert values["cpu_min"] >= 0
     assert "chunk 3 stopped" in output
     assert all(stop_free(line) for line in output.splitlines())
 
