@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -140,6 +141,13 @@ def test_edges_that_never_come_fail(tmp_path):
     sweep = Sweep(tmp_path, OTHER_CELLS + clockgen() + logic(), text.replace("alter @vpd[pwl] = wave", ""))
     assert sweep.failures == ["the chunk swept fewer PD edges than designed"] * 7
     assert "violations = failed" in sweep.logs
+
+
+def test_the_row_runs_every_chunk_once():
+    rows = tomllib.loads((ROOT / "signoff" / "parts" / "logic.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "clockgen_pd_sweep")
+    assert row["at"] == {"chunk": list(range(clockgen_pd.CHUNKS))}
+    assert clockgen_pd.CHUNKS * clockgen_pd.EDGES_PER_CHUNK == 280
 
 
 def test_chunk_index_from_the_environment():
