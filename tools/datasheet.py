@@ -92,7 +92,7 @@ def run_values(spec_folder, spec):
     found = {}
     for corner in CORNERS:
         runs = [path for path in sorted(pathlib.Path(spec_folder, bench).glob(corner + "*"))
-                if path.name == corner or path.name.startswith(corner + "_sample_")]
+                if path.name == corner or path.name.startswith(corner + "_")]
         values, missing = [], 0
         for run in runs:
             text = "\n".join(log.read_text(errors="replace") for log in (run / "run.log", run / "command.log")
