@@ -4,14 +4,16 @@ ngspice stops a transient for good at the first NaN iterate of the kit's compile
 models, which comes by chance. A deck run through here is cut into chunks. Each
 chunk starts from .ic on every plain node at the end of the one before (no uic, so
 the operating point with those nodes clamped sets the devices' inner nodes), with
-its time-dependent sources shifted to its own time origin, and a chunk that stops
-is rerun from the same state with the next step limit of a fixed list.
+its time-dependent sources shifted to its own time origin. A chunk that stops goes
+on with the next step limit of a fixed list, from the last computed point before the
+latest restart instant that it passed, or else from its own start.
 """
 
 import math
 import re
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -259,14 +261,22 @@ def plain_nodes(listing):
     return nodes
 
 
-def chunk_control(length, step, saves, nodes, raw_file, print_step=PRINT_STEP):
-    """Control lines of one chunk: the transient, its end state and its saved vectors."""
+def chunk_control(length, step, saves, nodes, raw_file, print_step=PRINT_STEP, stop_file=None):
+    """Control lines of one chunk: the transient, its end state and its saved vectors, and
+    with stop_file every saved vector of a transient that ends early."""
     lines = ["set num_threads=1",
              "set numdgt=15",
              "save " + " ".join(saves + [f"v({node})" for node in nodes if f"v({node})" not in saves]),
-             f"tran {_format(print_step)} {_format(length)} 0 {_format(step)}",
-             "let chunk_end = time[length(time) - 1]",
-             "print chunk_end"]
+             f"tran {_format(print_step)} {_format(length)} 0 {_format(step)}"]
+
+    # written before any let, which would add its vector to the plot
+    if stop_file:
+        lines += [f"if time[length(time) - 1] < {_format(length * (1 - 1e-9))}",
+                  f"  write {stop_file}",
+                  "end"]
+
+    lines += ["let chunk_end = time[length(time) - 1]",
+              "print chunk_end"]
     for index, node in enumerate(nodes):
         lines.append(f"let state{index} = v({node})[length(time) - 1]")
         lines.append(f"print state{index}")
@@ -281,8 +291,7 @@ def read_state(log, nodes, length):
     for line in log.splitlines():
         if STOPPED.search(line):
             at = re.search(r"\btime\s*=\s*([-+0-9.eE]+)", line)
-            raise ChunkStopped(f"at {float(at.group(1)) * 1e6:.3f} us into the chunk" if at
-                               else "before its end")
+            raise ChunkStopped(float(at.group(1)) if at else None)
         if ERROR.search(line):
             raise RunError(line.strip())
         match = REACHED.match(line.strip())
@@ -298,7 +307,7 @@ def read_state(log, nodes, length):
     if reached is None:
         raise RunError("the chunk printed no end time")
     if reached < length * (1 - 1e-9):
-        raise ChunkStopped(f"at {reached * 1e6:.3f} us into the chunk, short of {length * 1e6:.3f} us")
+        raise ChunkStopped(reached)
     missing = [node for node in nodes if node not in state or not math.isfinite(state[node])]
     if missing:
         raise RunError(f"no end state for {len(missing)} nodes, first {missing[0]}")
@@ -306,7 +315,11 @@ def read_state(log, nodes, length):
 
 
 class ChunkStopped(Exception):
-    pass
+    """A transient that ended early, at the given time into its chunk (None where unknown)."""
+
+    def __init__(self, at=None):
+        super().__init__("before its end" if at is None else f"at {at * 1e6:.3f} us into the chunk")
+        self.at = at
 
 
 # ---------------------------------------------------------------- waveforms
@@ -333,11 +346,43 @@ def read_raw(path):
             names = [entry.split()[1] for entry in header[index + 1:index + 1 + (count or 0)]]
     if not count or points is None or len(names) != count:
         raise RunError(f"{path}: unreadable header")
-    values = np.frombuffer(data[marker + 8:], dtype="<f8")
-    if values.size != count * points:
-        raise RunError(f"{path}: {values.size} values, expected {count * points}")
+    body = data[marker + 8:]
+    if len(body) != 8 * count * points:
+        raise RunError(f"{path}: {len(body)} bytes of values, expected {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8")
     table = values.reshape(points, count)
     return {name.lower(): table[:, column].copy() for column, name in enumerate(names)}
+
+
+def stop_point(path, nodes, saves, instants):
+    """Where a stopped chunk restarts: the last computed point at or before the latest of
+    the instants (chunk time) that it passed, with a point after its start.
+
+    Returns the instant, the point's time, the plain node voltages there and the saved
+    vectors up to it, or None where no such point is found. A missing or garbled file
+    fails.
+    """
+    table = read_raw(path)
+    wanted = ["time"] + [f"v({node})" for node in nodes] + saves
+    missing = [name for name in wanted if name not in table]
+    if missing:
+        raise RunError(f"{path}: no vector {missing[0]} at the stop")
+    time = table["time"]
+    if time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise RunError(f"{path}: the time points do not rise")
+    for instant in sorted(instants, reverse=True):
+        if instant >= time[-1]:
+            continue
+        index = int(np.searchsorted(time, instant, side="right")) - 1
+        if index < 1:
+            return None
+        state = {node: float(table[f"v({node})"][index]) for node in nodes}
+        bad = [node for node, value in state.items() if not math.isfinite(value)]
+        if bad:
+            raise RunError(f"{path}: {bad[0]} is not finite at the restart point")
+        piece = {name: table[name][:index + 1].copy() for name in ["time"] + saves}
+        return instant, float(time[index]), state, piece
+    return None
 
 
 @dataclass
@@ -398,24 +443,47 @@ def _children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def say(line):
+    print(line, flush=True)
+
+
+def _restarts(count):
+    return f"{count} restart" if count == 1 else f"{count} restarts"
+
+
 def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, steps=STEPS,
-        print_step=PRINT_STEP, overrides=None, simulate=ngspice, report=print):
+        print_step=PRINT_STEP, overrides=None, simulate=ngspice, report=say, restart_points=()):
     """Runs deck to t_stop in chunks that end at the given boundaries.
 
     saves: vectors to keep for the measurements, as ngspice names them (v(bs), i(vdd)).
     overrides: values for .param lines of the deck, by name.
+    restart_points: absolute times, like the boundaries, from which a stopped chunk may
+    go on; without any, a stopped chunk reruns from its start.
     Returns a Run with the joined waveforms, the chunk count and the restarts taken.
     """
     steps = list(steps)
     if not steps:
         raise RunError("no step limits to try")
     ends = [t for t in sorted(boundaries) if 0 < t < t_stop] + [t_stop]
+    instants = sorted(t for t in restart_points if 0 < t < t_stop)
+
+    # A chunk that went on from a restart point starts up to one step limit before its
+    # instant, and restarting there again would only rerun it, so that instant is skipped.
+    margin = max(steps)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     source = Deck.read(deck, header, netlist, overrides)
     saves = [name.lower() for name in saves]
 
     cpu_start = _children_cpu()
+
+    # signoff reads a command bench's output from a file, so every line is flushed
+    def tell(line):
+        report(line)
+        sys.stdout.flush()
+
+    def progress():
+        return f"{(_children_cpu() - cpu_start) / 60:.1f} min of CPU, {_restarts(restarts)}"
 
     # plain nodes from the operating point at time zero
     listing = folder / "nodes.sp"
@@ -427,32 +495,54 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
     pieces, events, restarts = [], [], 0
     state, start = None, 0.0
     for number, end in enumerate(ends):
-        length = end - start
+        label = f"chunk {number + 1} of {len(ends)}"
         for attempt, step in enumerate(steps):
             name = f"chunk{number:02d}_{attempt}"
             raw = folder / f"{name}.raw"
-            if raw.exists():
-                raw.unlink()
+            stop_raw = folder / f"{name}_stop.raw"
+            for stale in (raw, stop_raw):
+                stale.unlink(missing_ok=True)
+            length = end - start
+            within = [t - start for t in instants if start + margin < t < end]
+            control = chunk_control(length, step, saves, nodes, raw.name, print_step,
+                                    stop_raw.name if within else None)
             deck_file = folder / f"{name}.sp"
-            deck_file.write_text(source.text(start, chunk_control(length, step, saves, nodes, raw.name, print_step),
-                                             state))
+            deck_file.write_text(source.text(start, control, state))
             try:
                 next_state = read_state(simulate(deck_file, folder), nodes, length)
                 piece = read_raw(raw)
                 break
             except ChunkStopped as stop:
-                events.append((start, step, str(stop)))
                 # signoff voids a run whose output holds an ngspice error message, so
                 # the stop is reported in other words; the chunk's log keeps the message
-                report(f"chunk {number} from {start * 1e6:.3f} us stopped {stop} with a "
-                       f"{step * 1e9:.0f} ns step limit")
+                where = f"at {(start + stop.at) * 1e6:.3f} us" if stop.at is not None else "before its end"
+                stopped = f"{label} stopped {where} with a {step * 1e9:.0f} ns step limit"
                 if attempt + 1 == len(steps):
-                    raise RunError(f"chunk {number} from {start * 1e6:.3f} us stopped at every step "
-                                   "limit") from None
+                    stop_raw.unlink(missing_ok=True)
+                    events.append((start, step, str(stop), None))
+                    tell(f"{stopped}, the last one, {progress()}")
+                    raise RunError(f"{label} from {start * 1e6:.3f} us stopped at every step limit") from None
+                try:
+                    point = stop_point(stop_raw, nodes, saves, within) if within else None
+                finally:
+                    stop_raw.unlink(missing_ok=True)
                 restarts += 1
+                following = f"{steps[attempt + 1] * 1e9:.0f} ns"
+                if point is None:
+                    events.append((start, step, str(stop), None))
+                    tell(f"{stopped}, reruns from its start at {start * 1e6:.5f} us with {following}, "
+                         f"{progress()}")
+                    continue
+                instant, offset, point_state, part = point
+                pieces.append((start, part))
+                events.append((start, step, str(stop), start + offset))
+                tell(f"{stopped}, restarts from the point at {(start + offset) * 1e6:.5f} us before the "
+                     f"instant at {(start + instant) * 1e6:.5f} us with {following}, {progress()}")
+                start, state = start + offset, point_state
         missing = [name for name in saves if name not in piece]
         if missing:
-            raise RunError(f"chunk {number} saved no {missing[0]}")
+            raise RunError(f"{label} saved no {missing[0]}")
         pieces.append((start, piece))
         state, start = next_state, end
+        tell(f"{label} done at {end * 1e6:.3f} us simulated, {progress()}")
     return Run(Waves.join(pieces), len(ends), restarts, events, _children_cpu() - cpu_start)
