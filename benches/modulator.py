@@ -35,6 +35,17 @@ def boundaries(t_stop=T_STOP, chunk_cycles=CHUNK_CYCLES):
     return ends
 
 
+def restart_points(t_stop=T_STOP):
+    """Mid-phi2 instants that a stopped chunk can go on from, clear of the RSTN release."""
+    points = []
+    k = 0
+    while CLK_START + (k + 0.75) * PERIOD < t_stop:
+        if abs(k - RESET_CYCLES) > 1:
+            points.append(CLK_START + (k + 0.75) * PERIOD)
+        k += 1
+    return points
+
+
 def transistor_figures(waves, cycles=CYCLES):
     """Counted decisions and the locked figures of one whole run."""
     supply = waves.at("v(vdd)", 30e-6)
@@ -56,9 +67,10 @@ def whole_run(folder, header, netlist, vin=INPUT_V, chunked=True):
     """The whole modulator at DC input vin, in chunks or (chunked False) in one run with
     the first step limit: the run, its counted decisions and figures."""
     bounds = boundaries() if chunked else []
+    points = restart_points() if chunked else []
     steps = restart.STEPS if chunked else restart.STEPS[:1]
     run = restart.run(DECK, T_STOP, bounds, SAVES, folder, header, netlist, steps=steps,
-                      overrides={"vin": vin})
+                      overrides={"vin": vin}, restart_points=points)
     rows, values = transistor_figures(run.waves)
     return run, rows, values
 
@@ -66,7 +78,8 @@ def whole_run(folder, header, netlist, vin=INPUT_V, chunked=True):
 def main():
     try:
         header, netlist, folder, seed = decks.signoff_environment("build/modulator")
-        parameters, summary = decks.corner_parameters(header, netlist, folder / "blocks", seed=seed)
+        parameters, summary = decks.corner_parameters(header, netlist, folder / "blocks", seed=seed,
+                                                      report=restart.say)
         whole, rows, values = whole_run(folder / "chunks", header, netlist)
         figures.write_cycles(folder / "cycles.txt", rows)
     except (decks.BenchError, restart.RunError, figures.FigureError) as failure:

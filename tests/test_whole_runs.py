@@ -48,3 +48,29 @@ def test_input_override_replaces_its_parameter(tmp_path):
     assert ".param vin=-0.35" in source.text(0.0, ["op"])
     with pytest.raises(restart.RunError):
         restart.Deck.read(deck, overrides={"vcm": 0.6})
+
+
+def test_restart_points_in_mid_phi2_clear_of_the_release():
+    points = modulator.restart_points()
+    cycles = [(t - modulator.CLK_START) / PERIOD for t in points]
+    assert cycles[0] == pytest.approx(0.75)
+    assert all(c % 1 == pytest.approx(0.75) for c in cycles)
+    assert all(abs(c - (modulator.RESET_CYCLES + 0.75)) > 1 + 1e-9 for c in cycles)
+    assert points[-1] < modulator.T_STOP
+    # every cycle from the first to the last, less the three about the release
+    assert len(points) == round((points[-1] - points[0]) / PERIOD) + 1 - 3
+    # the stop met at slow on sample 1, at a falling CLK edge, goes back to 73.711 us
+    assert max(t for t in points if t < 76.645e-6) == pytest.approx(73.7109375e-6)
+
+
+def test_a_restart_point_moves_the_sources_to_the_right_edges(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.param vdd=1.08\n")
+    source = restart.Deck.read(modulator.DECK, header, overrides={"vin": 0.2})
+    origin = modulator.restart_points()[13] - 13.2e-9
+    lines = source.text(origin, ["op"]).splitlines()
+    clock = next(line for line in lines if line.startswith("vclk")).split("(")[1].split()
+    assert origin + float(clock[2]) == pytest.approx(modulator.CLK_START + 14 * PERIOD, abs=1e-15)
+    reset = next(line for line in lines if line.startswith("vrstn")).split("(")[1].split()
+    assert origin + float(reset[2]) == pytest.approx(155.74e-6, abs=1e-15)
+    assert "vdd vdd 0 dc" in "\n".join(lines)
