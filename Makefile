@@ -111,9 +111,20 @@ gl-test: $(ROUTED)
 		$(ROUTED) $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
 	@grep -q '^unknown_outputs = 0$$' build/gl/zh_sinc3_reset_tb/zh_sinc3_reset_tb.log
 
-# whole modulator at typical; prints the bitstream mean and the other figures
-demo: netlists
-	signoff sim signoff/zap_hush.toml modulator --corner typ_1p20V_27C
+# Whole modulator at typical; prints the bitstream mean and the other figures.
+# signoff sim prints nothing until the bench ends, so the bench's own log is
+# followed meanwhile, where the restart runner reports every chunk.
+demo: netlists layout
+	@mkdir -p build; \
+	log=build/demo/spec/modulator/typ_1p20V_27C/command.log; \
+	signoff sim signoff/zap_hush.toml modulator --corner typ_1p20V_27C --out build/demo \
+		> build/demo.out 2>&1 & \
+	pid=$$!; \
+	echo "the run's progress goes to $$log"; \
+	tail --pid=$$pid -F $$log 2>/dev/null; \
+	wait $$pid; status=$$?; \
+	cat build/demo.out; \
+	exit $$status
 
 signoff: netlists layout
 	signoff run signoff/zap_hush.toml
