@@ -123,7 +123,7 @@ def test_stopped_chunk_reruns_with_the_next_step(tmp_path):
     assert "_stop.raw" not in (tmp_path / "chunk01_0.sp").read_text()
     stops = [line for line in lines if "stopped" in line]
     assert len(stops) == 1 and "40 ns" in stops[0] and "37 ns" in stops[0]
-    assert "at 1.900 us" in stops[0] and "reruns from its start at 1.80000 us" in stops[0]
+    assert "at 1.900 us" in stops[0] and "reruns from the chunk's start at 1.80000 us" in stops[0]
     assert run.waves.time[-1] == pytest.approx(3e-6)
 
 
@@ -170,6 +170,28 @@ def test_second_stop_restarts_from_a_later_instant(tmp_path):
     assert run.waves["v(out)"] == pytest.approx(run.waves.time * 1e6, abs=1e-9)
 
 
+@pytest.mark.parametrize("third, origin", [(2.1e-6, None), (2.9e-6, 2.75e-6)])
+def test_stop_repeated_from_a_restart_point_goes_back_to_the_chunk_start(tmp_path, third, origin):
+    # the attempt from the point before 1.75 us stops again before 2.75 us
+    simulator = FakeSimulator(stops={"chunk00_0": 2.1e-6, "chunk00_1": 0.3e-6, "chunk00_2": third})
+    lines = []
+    run = restart.run(SC_DECK, 3e-6, [], ["v(out)"], tmp_path, simulate=simulator, report=lines.append,
+                      restart_points=[0.75e-6, 1.75e-6, 2.75e-6])
+    assert simulator.decks == ["nodes", "chunk00_0", "chunk00_1", "chunk00_2", "chunk00_3"]
+    assert "as it did from the point before 1.75000 us, reruns from the chunk's start at 0.00000 us" in lines[1]
+    deck = (tmp_path / "chunk00_2.sp").read_text()
+    assert tran_length(tmp_path / "chunk00_2.sp") == pytest.approx(3e-6) and ".ic" not in deck
+    # from then on the spent instant and those before it are left out
+    if origin is None:
+        assert tran_length(tmp_path / "chunk00_3.sp") == pytest.approx(3e-6)
+    else:
+        assert origin - 0.15e-6 < run.events[2][3] <= origin
+        assert tran_length(tmp_path / "chunk00_3.sp") == pytest.approx(3e-6 - run.events[2][3], rel=1e-11)
+    assert run.restarts == 3
+    assert np.all(np.diff(run.waves.time) > 0)
+    assert run.waves["v(out)"] == pytest.approx(run.waves.time * 1e6, abs=1e-9)
+
+
 @pytest.mark.parametrize("points", [[0.75e-6], [2.75e-6], [1.81e-6]])
 def test_stop_without_an_instant_in_the_chunk_reruns_from_its_start(tmp_path, points):
     # before the chunk, after the stop, and too close to the chunk's start
@@ -181,7 +203,7 @@ def test_stop_without_an_instant_in_the_chunk_reruns_from_its_start(tmp_path, po
     assert run.restarts == 1 and run.events[0][3] is None
     assert tran_length(tmp_path / "chunk01_1.sp") == pytest.approx(1.2e-6)
     assert ".ic v(out)=1.8" in (tmp_path / "chunk01_1.sp").read_text()
-    assert "reruns from its start at 1.80000 us" in lines[1]
+    assert "reruns from the chunk's start at 1.80000 us" in lines[1]
     assert np.all(np.diff(run.waves.time) > 0)
     assert run.waves["v(out)"] == pytest.approx(run.waves.time * 1e6, abs=1e-9)
 

@@ -6,7 +6,7 @@ chunk starts from .ic on every plain node at the end of the one before (no uic, 
 the operating point with those nodes clamped sets the devices' inner nodes), with
 its time-dependent sources shifted to its own time origin. A chunk that stops goes
 on with the next step limit of a fixed list, from the last computed point before the
-latest restart instant that it passed, or else from its own start.
+latest restart instant that it passed, or else from the chunk's start.
 """
 
 import math
@@ -496,6 +496,12 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
     state, start = None, 0.0
     for number, end in enumerate(ends):
         label = f"chunk {number + 1} of {len(ends)}"
+
+        # A restart point whose attempt stops again before the next instant carries the
+        # stop in its state (at slow on sample 1 every step limit down to 10 ns stopped
+        # at the same CLK edge from it), so the chunk goes back to its start, and only
+        # instants after that point are used from then on.
+        chunk_start, chunk_state, kept, floor, instant = start, state, [], start, None
         for attempt, step in enumerate(steps):
             name = f"chunk{number:02d}_{attempt}"
             raw = folder / f"{name}.raw"
@@ -503,7 +509,7 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
             for stale in (raw, stop_raw):
                 stale.unlink(missing_ok=True)
             length = end - start
-            within = [t - start for t in instants if start + margin < t < end]
+            within = [t - start for t in instants if max(start + margin, floor) < t < end]
             control = chunk_control(length, step, saves, nodes, raw.name, print_step,
                                     stop_raw.name if within else None)
             deck_file = folder / f"{name}.sp"
@@ -530,19 +536,24 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
                 following = f"{steps[attempt + 1] * 1e9:.0f} ns"
                 if point is None:
                     events.append((start, step, str(stop), None))
-                    tell(f"{stopped}, reruns from its start at {start * 1e6:.5f} us with {following}, "
-                         f"{progress()}")
+                    again = ""
+                    if start != chunk_start:
+                        again = f" as it did from the point before {instant * 1e6:.5f} us"
+                        start, state, kept, floor = chunk_start, chunk_state, [], instant
+                    tell(f"{stopped}{again}, reruns from the chunk's start at {start * 1e6:.5f} us with "
+                         f"{following}, {progress()}")
                     continue
                 instant, offset, point_state, part = point
-                pieces.append((start, part))
+                instant += start
+                kept.append((start, part))
                 events.append((start, step, str(stop), start + offset))
                 tell(f"{stopped}, restarts from the point at {(start + offset) * 1e6:.5f} us before the "
-                     f"instant at {(start + instant) * 1e6:.5f} us with {following}, {progress()}")
+                     f"instant at {instant * 1e6:.5f} us with {following}, {progress()}")
                 start, state = start + offset, point_state
         missing = [name for name in saves if name not in piece]
         if missing:
             raise RunError(f"{label} saved no {missing[0]}")
-        pieces.append((start, piece))
+        pieces += kept + [(start, piece)]
         state, start = next_state, end
         tell(f"{label} done at {end * 1e6:.3f} us simulated, {progress()}")
     return Run(Waves.join(pieces), len(ends), restarts, events, _children_cpu() - cpu_start)
