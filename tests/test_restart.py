@@ -170,7 +170,7 @@ def test_second_stop_restarts_from_a_later_instant(tmp_path):
     assert run.waves["v(out)"] == pytest.approx(run.waves.time * 1e6, abs=1e-9)
 
 
-@pytest.mark.parametrize("third, origin", [(2.1e-6, None), (2.9e-6, 2.75e-6)])
+@pytest.mark.parametrize("third, origin", [(2.1e-6, None), (2.9e-6, 2.75e-6), (1.2e-6, 0.75e-6)])
 def test_stop_repeated_from_a_restart_point_goes_back_to_the_chunk_start(tmp_path, third, origin):
     # the attempt from the point before 1.75 us stops again before 2.75 us
     simulator = FakeSimulator(stops={"chunk00_0": 2.1e-6, "chunk00_1": 0.3e-6, "chunk00_2": third})
@@ -182,7 +182,9 @@ def test_stop_repeated_from_a_restart_point_goes_back_to_the_chunk_start(tmp_pat
     deck = (tmp_path / "chunk00_2.sp").read_text()
     assert tran_length(tmp_path / "chunk00_2.sp") == pytest.approx(3e-6) and ".ic" not in deck
     # from then on the spent instant and those before it are left out
+    # a stop whose latest instant is the spent one reruns from the start, any other restarts
     if origin is None:
+        assert "the point before 1.75000 us stopped once already" in lines[2]
         assert tran_length(tmp_path / "chunk00_3.sp") == pytest.approx(3e-6)
     else:
         assert origin - 0.15e-6 < run.events[2][3] <= origin
@@ -230,6 +232,10 @@ def test_stop_state_without_a_node_fails(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     fake_raw(path, time, time)
     assert restart.stop_point(path, ["out"], ["v(out)"], [0.5e-6])[1] == pytest.approx(0.5e-6)
+    # instants are absolute, the raw file's time starts at the chunk's origin
+    instant, offset, state, piece = restart.stop_point(path, ["out"], ["v(out)"], [3.25e-6, 2.35e-6], 2e-6)
+    assert (instant, offset) == (2.35e-6, pytest.approx(0.3e-6))
+    assert state["out"] == pytest.approx(0.3e-6) and piece["time"][-1] == offset
     with pytest.raises(restart.RunError):
         restart.stop_point(path, ["out", "top"], ["v(out)"], [0.5e-6])
     fake_raw(path, time[::-1].copy(), time)

@@ -354,9 +354,9 @@ def read_raw(path):
     return {name.lower(): table[:, column].copy() for column, name in enumerate(names)}
 
 
-def stop_point(path, nodes, saves, instants):
+def stop_point(path, nodes, saves, instants, origin=0.0):
     """Where a stopped chunk restarts: the last computed point at or before the latest of
-    the instants (chunk time) that it passed, with a point after its start.
+    the instants that it passed, with a point after its start at origin.
 
     Returns the instant, the point's time, the plain node voltages there and the saved
     vectors up to it, or None where no such point is found. A missing or garbled file
@@ -371,9 +371,9 @@ def stop_point(path, nodes, saves, instants):
     if time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
         raise RunError(f"{path}: the time points do not rise")
     for instant in sorted(instants, reverse=True):
-        if instant >= time[-1]:
+        if instant - origin >= time[-1]:
             continue
-        index = int(np.searchsorted(time, instant, side="right")) - 1
+        index = int(np.searchsorted(time, instant - origin, side="right")) - 1
         if index < 1:
             return None
         state = {node: float(table[f"v({node})"][index]) for node in nodes}
@@ -499,9 +499,9 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
 
         # A restart point whose attempt stops again before the next instant carries the
         # stop in its state (at slow on sample 1 every step limit down to 10 ns stopped
-        # at the same CLK edge from it), so the chunk goes back to its start, and only
-        # instants after that point are used from then on.
-        chunk_start, chunk_state, kept, floor, instant = start, state, [], start, None
+        # at the same CLK edge from it). Its instant is spent, and a later stop for which
+        # it is the latest instant reruns the chunk from its start.
+        chunk_start, chunk_state, kept, spent, instant = start, state, [], set(), None
         for attempt, step in enumerate(steps):
             name = f"chunk{number:02d}_{attempt}"
             raw = folder / f"{name}.raw"
@@ -509,7 +509,7 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
             for stale in (raw, stop_raw):
                 stale.unlink(missing_ok=True)
             length = end - start
-            within = [t - start for t in instants if max(start + margin, floor) < t < end]
+            within = [t for t in instants if start + margin < t < end]
             control = chunk_control(length, step, saves, nodes, raw.name, print_step,
                                     stop_raw.name if within else None)
             deck_file = folder / f"{name}.sp"
@@ -529,22 +529,25 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
                     tell(f"{stopped}, the last one, {progress()}")
                     raise RunError(f"{label} from {start * 1e6:.3f} us stopped at every step limit") from None
                 try:
-                    point = stop_point(stop_raw, nodes, saves, within) if within else None
+                    point = stop_point(stop_raw, nodes, saves, within, start) if within else None
                 finally:
                     stop_raw.unlink(missing_ok=True)
                 restarts += 1
                 following = f"{steps[attempt + 1] * 1e9:.0f} ns"
+                why = ""
+                if point is None and start != chunk_start:
+                    why = f" as it did from the point before {instant * 1e6:.5f} us"
+                    spent.add(instant)
+                elif point is not None and point[0] in spent:
+                    why = f", and the point before {point[0] * 1e6:.5f} us stopped once already"
+                    point = None
                 if point is None:
                     events.append((start, step, str(stop), None))
-                    again = ""
-                    if start != chunk_start:
-                        again = f" as it did from the point before {instant * 1e6:.5f} us"
-                        start, state, kept, floor = chunk_start, chunk_state, [], instant
-                    tell(f"{stopped}{again}, reruns from the chunk's start at {start * 1e6:.5f} us with "
+                    start, state, kept = chunk_start, chunk_state, []
+                    tell(f"{stopped}{why}, reruns from the chunk's start at {start * 1e6:.5f} us with "
                          f"{following}, {progress()}")
                     continue
                 instant, offset, point_state, part = point
-                instant += start
                 kept.append((start, part))
                 events.append((start, step, str(stop), start + offset))
                 tell(f"{stopped}, restarts from the point at {(start + offset) * 1e6:.5f} us before the "
