@@ -431,6 +431,9 @@ def ngspice(deck_file, folder):
 
 @dataclass
 class Run:
+    """A joined run. Each stop is an event (origin of the attempt, step limit, where it
+    stopped, origin of the next attempt where that is a restart point, else None)."""
+
     waves: Waves
     chunks: int
     restarts: int
