@@ -170,26 +170,59 @@ def test_second_stop_restarts_from_a_later_instant(tmp_path):
     assert run.waves["v(out)"] == pytest.approx(run.waves.time * 1e6, abs=1e-9)
 
 
-@pytest.mark.parametrize("third, origin", [(2.1e-6, None), (2.9e-6, 2.75e-6), (1.2e-6, 0.75e-6)])
-def test_stop_repeated_from_a_restart_point_goes_back_to_the_chunk_start(tmp_path, third, origin):
+def test_stop_repeated_from_a_restart_point_retries_it_with_half_the_reltol(tmp_path):
     # the attempt from the point before 1.75 us stops again before 2.75 us
-    simulator = FakeSimulator(stops={"chunk00_0": 2.1e-6, "chunk00_1": 0.3e-6, "chunk00_2": third})
+    simulator = FakeSimulator(stops={"chunk00_0": 2.1e-6, "chunk00_1": 0.3e-6})
     lines = []
     run = restart.run(SC_DECK, 3e-6, [], ["v(out)"], tmp_path, simulate=simulator, report=lines.append,
                       restart_points=[0.75e-6, 1.75e-6, 2.75e-6])
-    assert simulator.decks == ["nodes", "chunk00_0", "chunk00_1", "chunk00_2", "chunk00_3"]
-    assert "as it did from the point before 1.75000 us, reruns from the chunk's start at 0.00000 us" in lines[1]
-    deck = (tmp_path / "chunk00_2.sp").read_text()
-    assert tran_length(tmp_path / "chunk00_2.sp") == pytest.approx(3e-6) and ".ic" not in deck
+    assert simulator.decks == ["nodes", "chunk00_0", "chunk00_1", "chunk00_2"]
+    assert run.restarts == 2
+    assert "as it did from the point before 1.75000 us, restarts from that point with 34 ns and reltol 5e-06" \
+        in lines[1]
+    first, second = ((tmp_path / f"chunk00_{n}.sp").read_text() for n in (1, 2))
+    origin = run.events[0][3]
+    assert run.events[1][3] == origin
+    for deck in (first, second):
+        assert f".ic v(out)={origin * 1e6:.12g}" in deck
+    assert "\noption reltol" not in first
+    assert "option reltol=5e-06\ntran 2e-09" in second
+    assert tran_length(tmp_path / "chunk00_2.sp") == pytest.approx(3e-6 - origin, rel=1e-11)
+    assert np.all(np.diff(run.waves.time) > 0)
+    assert run.waves["v(out)"] == pytest.approx(run.waves.time * 1e6, abs=1e-9)
+
+
+def test_deck_reltol_is_the_last_one_set():
+    assert restart.deck_reltol([".option seed=1 reltol=1e-4 method=gear"]) == 1e-4
+    assert restart.deck_reltol([".options reltol=1e-4", "* reltol=1", ".option RELTOL = 2e-5"]) == 2e-5
+    assert restart.deck_reltol(["r1 a b 1k"]) == 1e-3
+    with pytest.raises(restart.RunError):
+        restart.deck_reltol([".option reltol=fast"])
+
+
+@pytest.mark.parametrize("third, origin", [(2.1e-6, None), (2.9e-6, 2.75e-6), (1.2e-6, 0.75e-6)])
+def test_stop_repeated_with_half_the_reltol_goes_back_to_the_chunk_start(tmp_path, third, origin):
+    # the attempts from the point before 1.75 us stop again before 2.75 us, also with half the reltol
+    simulator = FakeSimulator(stops={"chunk00_0": 2.1e-6, "chunk00_1": 0.3e-6, "chunk00_2": 0.3e-6,
+                                     "chunk00_3": third})
+    lines = []
+    run = restart.run(SC_DECK, 3e-6, [], ["v(out)"], tmp_path, simulate=simulator, report=lines.append,
+                      restart_points=[0.75e-6, 1.75e-6, 2.75e-6])
+    assert simulator.decks == ["nodes", "chunk00_0", "chunk00_1", "chunk00_2", "chunk00_3", "chunk00_4"]
+    assert ("as it did from the point before 1.75000 us, also with reltol halved, reruns from the chunk's "
+            "start at 0.00000 us") in lines[2]
+    deck = (tmp_path / "chunk00_3.sp").read_text()
+    assert tran_length(tmp_path / "chunk00_3.sp") == pytest.approx(3e-6) and ".ic" not in deck
+    assert "\noption reltol" not in deck
     # from then on the spent instant and those before it are left out
     # a stop whose latest instant is the spent one reruns from the start, any other restarts
     if origin is None:
-        assert "the point before 1.75000 us stopped once already" in lines[2]
-        assert tran_length(tmp_path / "chunk00_3.sp") == pytest.approx(3e-6)
+        assert "the point before 1.75000 us stopped once already" in lines[3]
+        assert tran_length(tmp_path / "chunk00_4.sp") == pytest.approx(3e-6)
     else:
-        assert origin - 0.15e-6 < run.events[2][3] <= origin
-        assert tran_length(tmp_path / "chunk00_3.sp") == pytest.approx(3e-6 - run.events[2][3], rel=1e-11)
-    assert run.restarts == 3
+        assert origin - 0.15e-6 < run.events[3][3] <= origin
+        assert tran_length(tmp_path / "chunk00_4.sp") == pytest.approx(3e-6 - run.events[3][3], rel=1e-11)
+    assert run.restarts == 4
     assert np.all(np.diff(run.waves.time) > 0)
     assert run.waves["v(out)"] == pytest.approx(run.waves.time * 1e6, abs=1e-9)
 

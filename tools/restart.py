@@ -27,6 +27,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # goes on to 10 ns.
 STEPS = (40e-9, 37e-9, 34e-9, 31e-9, 28e-9, 25e-9, 22e-9, 19e-9, 16e-9, 13e-9, 10e-9)
 PRINT_STEP = 2e-9
+DEFAULT_RELTOL = 1e-3
 
 STOPPED = re.compile(r"timestep too small", re.IGNORECASE)
 ERROR = re.compile(r"^\s*error\b|\baborted\b", re.IGNORECASE)
@@ -217,6 +218,13 @@ def deck_body(deck):
     return lines[0], body
 
 
+def deck_reltol(lines):
+    """The relative tolerance that the last .option line setting it gives, else ngspice's."""
+    found = [match.group(1) for line in lines if line.strip().lower().startswith(".option")
+             for match in re.finditer(r"\breltol\s*=\s*(\S+)", line, re.IGNORECASE)]
+    return evaluate(found[-1], {}) if found else DEFAULT_RELTOL
+
+
 @dataclass
 class Deck:
     """A bench deck with the corner's header and cells, ready to be cut into chunks."""
@@ -226,6 +234,7 @@ class Deck:
     header: str = None
     netlist: str = None
     parameters: dict = field(default_factory=dict)
+    reltol: float = DEFAULT_RELTOL
 
     @classmethod
     def read(cls, deck, header=None, netlist=None, overrides=None):
@@ -239,7 +248,7 @@ class Deck:
             body[found[0]] = f".param {name}={_format(value)}"
         header_lines = Path(header).read_text().splitlines() if header else []
         parameters = read_parameters(header_lines + body)
-        return cls(title, body, header, netlist, parameters)
+        return cls(title, body, header, netlist, parameters, deck_reltol(header_lines + body))
 
     def text(self, t0, control, initial=None):
         """The deck from time origin t0, with .ic on the given node voltages."""
@@ -261,13 +270,16 @@ def plain_nodes(listing):
     return nodes
 
 
-def chunk_control(length, step, saves, nodes, raw_file, print_step=PRINT_STEP, stop_file=None):
-    """Control lines of one chunk: the transient, its end state and its saved vectors, and
-    with stop_file every saved vector of a transient that ends early."""
+def chunk_control(length, step, saves, nodes, raw_file, print_step=PRINT_STEP, stop_file=None, reltol=None):
+    """Control lines of one chunk: the transient, its end state and its saved vectors, with
+    stop_file every saved vector of a transient that ends early, and with reltol that
+    relative tolerance in place of the deck's."""
     lines = ["set num_threads=1",
              "set numdgt=15",
-             "save " + " ".join(saves + [f"v({node})" for node in nodes if f"v({node})" not in saves]),
-             f"tran {_format(print_step)} {_format(length)} 0 {_format(step)}"]
+             "save " + " ".join(saves + [f"v({node})" for node in nodes if f"v({node})" not in saves])]
+    if reltol is not None:
+        lines.append(f"option reltol={_format(reltol)}")
+    lines.append(f"tran {_format(print_step)} {_format(length)} 0 {_format(step)}")
 
     # written before any let, which would add its vector to the plot
     if stop_file:
@@ -505,6 +517,7 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
         # at the same CLK edge from it). Its instant is spent, and a later stop for which
         # it is the latest instant reruns the chunk from its start.
         chunk_start, chunk_state, kept, spent, instant = start, state, [], set(), None
+        tight = False
         for attempt, step in enumerate(steps):
             name = f"chunk{number:02d}_{attempt}"
             raw = folder / f"{name}.raw"
@@ -514,7 +527,8 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
             length = end - start
             within = [t for t in instants if start + margin < t < end]
             control = chunk_control(length, step, saves, nodes, raw.name, print_step,
-                                    stop_raw.name if within else None)
+                                    stop_raw.name if within else None,
+                                    source.reltol / 2 if tight else None)
             deck_file = folder / f"{name}.sp"
             deck_file.write_text(source.text(start, control, state))
             try:
@@ -538,8 +552,18 @@ def run(deck, t_stop, boundaries, saves, folder, header=None, netlist=None, step
                 restarts += 1
                 following = f"{steps[attempt + 1] * 1e9:.0f} ns"
                 why = ""
+                if point is None and start != chunk_start and not tight:
+                    # The step limit changes nothing near a CLK edge, where the steps are
+                    # short anyway. Half the relative tolerance takes another path there
+                    # (sample 1 at slow ran through so from the state that stopped).
+                    tight = True
+                    events.append((start, step, str(stop), start))
+                    tell(f"{stopped} as it did from the point before {instant * 1e6:.5f} us, restarts "
+                         f"from that point with {following} and reltol {source.reltol / 2:g}, {progress()}")
+                    continue
+                tight = False
                 if point is None and start != chunk_start:
-                    why = f" as it did from the point before {instant * 1e6:.5f} us"
+                    why = f" as it did from the point before {instant * 1e6:.5f} us, also with reltol halved"
                     spent.add(instant)
                 elif point is not None and point[0] in spent:
                     why = f", and the point before {point[0] * 1e6:.5f} us stopped once already"
