@@ -22,14 +22,14 @@ GUARD = 0.2e-6
 OUTPUTS = ["v(xmod.y1p)", "v(xmod.y1n)", "v(xmod.y2p)", "v(xmod.y2n)"]
 # the floating CMFB nodes of both op-amps, whose devices would conduct if CMC stayed up
 CMFB = ["v(xmod.xint1.xota.cmc)", "v(xmod.xint2.xota.cmc)"]
+EVENTS = ("release1", "enter", "stophigh", "stoplow", "resume", "leave", "release2")
 SAVES = ["v(bs)", "v(vdd)", "v(pd)", "v(xmod.rst)", "i(vdd)"] + OUTPUTS + CMFB
 
 
 def timing(vdd):
     """Event times of the deck, in seconds, from its own .param lines."""
     values = restart.read_parameters(DECK.read_text().splitlines(), {"vdd": vdd})
-    events = ("release1", "enter", "stophigh", "stoplow", "resume", "leave", "release2")
-    times = {name: values["tclk"] + values[name] * values["period"] for name in events}
+    times = {name: values["tclk"] + values[name] * values["period"] for name in EVENTS}
     times["tclk"], times["period"], times["vin"] = values["tclk"], values["period"], values["vin"]
     return times
 
@@ -40,11 +40,22 @@ def boundaries(times, t_stop):
     k = CHUNK_CYCLES
     while times["tclk"] + (k + 0.75) * times["period"] < t_stop:
         end = times["tclk"] + (k + 0.75) * times["period"]
-        if all(abs(end - times[name]) > times["period"] for name in
-               ("release1", "enter", "stophigh", "stoplow", "resume", "leave", "release2")):
+        if all(abs(end - times[name]) > times["period"] for name in EVENTS):
             ends.append(end)
         k += CHUNK_CYCLES
     return ends
+
+
+def restart_points(times, t_stop):
+    """Mid-phi2 instants that a stopped chunk can go on from, clear of the deck's events."""
+    points = []
+    k = 0
+    while times["tclk"] + (k + 0.75) * times["period"] < t_stop:
+        point = times["tclk"] + (k + 0.75) * times["period"]
+        if all(abs(point - times[name]) > times["period"] for name in EVENTS):
+            points.append(point)
+        k += 1
+    return points
 
 
 def supply_figures(waves, times):
@@ -88,7 +99,8 @@ def main():
         # the supply only enters the deck's levels, not its event times
         times = timing(float(os.environ.get("SIGNOFF_VDD") or 1.2))
         t_stop = times["release2"] + (COMPARED + 3.25) * times["period"]
-        run = restart.run(DECK, t_stop, boundaries(times, t_stop), SAVES, folder / "chunks", header, netlist)
+        run = restart.run(DECK, t_stop, boundaries(times, t_stop), SAVES, folder / "chunks", header, netlist,
+                          restart_points=restart_points(times, t_stop))
         values = supply_figures(run.waves, times)
         values.update(resume_figures(run.waves, times))
     except (decks.BenchError, restart.RunError, figures.FigureError) as failure:

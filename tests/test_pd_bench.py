@@ -88,3 +88,16 @@ def test_resume_without_a_second_release_fails():
     waves.vectors["v(xmod.rst)"] = np.where(waves.time < TIMES["release1"] + TIMES["period"], 1.2, 0.0)
     with pytest.raises(figures.FigureError):
         pd.resume_figures(waves, TIMES)
+
+
+def test_restart_points_in_mid_phi2_clear_of_events():
+    t_stop = TIMES["release2"] + 40 * TIMES["period"]
+    points = pd.restart_points(TIMES, t_stop)
+    assert len(points) > 100
+    for point in points:
+        cycles = (point - TIMES["tclk"]) / TIMES["period"]
+        assert cycles % 1 == pytest.approx(0.75)
+        assert all(abs(point - TIMES[name]) > TIMES["period"] for name in pd.EVENTS)
+    # every chunk end is also a restart point
+    assert set(pd.boundaries(TIMES, t_stop)) <= set(points)
+    assert points[-1] < t_stop
