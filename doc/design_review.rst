@@ -357,3 +357,77 @@ the power-down plan found P2 to P4, and building it found P6.
        comparator rests in reset with its four nodes at VDD. The pd bench at
        fast then read 0.50 uA at most, 0.39 uA with CLK stopped low.
      - pd bench (row pd_supply_current at fast)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the work after the specification (sign-off cost, progress lines,
+noise, more drawn cells, more output rates) was reviewed by one reviewer who
+read the plan, the landed design and the sign-off tool's documented behaviour.
+Two more faults were found by measurement on the landed benches. The rows
+below are those of the sign-off cost and of the benches. A1, A2 and A4 belong
+to the drawn zh_bias and the decimator rates, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A3
+     - A one-hour budget on the CPU sum can't hold. clockgen_pd ran its seven
+       chunks in one process (46 to 52 minutes a corner) and started about 28
+       minutes in, and the faults check, which runs last with one core a
+       fault, reran pd_supply at three corners in turn for the power-down
+       slip (about 21 minutes). The critical path was at least 73 minutes.
+     - high
+     - The budget is the critical path. The PD edge sweep is an `at` sweep
+       over its chunk index, 21 runs of about 6 minutes. The power-down slip
+       is caught on zh_bias alone by the row bias_pd_current of the bias_wake
+       deck, and pd_supply_current reads the pd run, so the pd_supply bench is
+       gone. The pd rows come before the sweep's, and the drawn cells'
+       configurations run beside zap_hush's. .ci/run prints each
+       configuration's wall time and CPU, the five longest runs, the faults
+       stage and the sign-off CPU, and fails where it can't read one.
+     - cost lines of .ci/run (tools/ci_cost.py, tests/test_ci_cost.py) in the
+       clean-clone run named in the README
+   * - A5
+     - signoff sends a command bench's output to command.log, and Python
+       buffers it in 8 kB blocks when it goes to a file, so chunk progress
+       would show only when the run ends, and `signoff sim` prints nothing
+       until then.
+     - medium
+     - The restart runner flushes a line for each chunk as it ends (chunk k
+       of n, simulated time, CPU so far, restarts) and for each restart, with
+       no '=' sign, no stop message and no leading "error". `make demo` names
+       the bench's command.log and follows it.
+     - tests/test_restart.py (progress lines), `make demo`
+   * - N1
+     - The noise deck held S1NB low in phi1, so the PMOS of both S1N gates
+       conducted and tied the Cs1 bottom plates towards the references while
+       the input gates sampled. The estimate read 13.4, 12.1 and 15.2 uVrms.
+     - medium
+     - Only the true phase and select signals are set in each phase, and every
+       complement is VDD less its true signal. The estimate is 11.9, 10.7 and
+       13.4 uVrms (noise bench at each corner, extracted zh_ota), and the
+       model's SNDR follows it. The sampling deck's complements are taken from
+       their selects in the same way.
+     - tests/test_noise_phases.py (both phases on stand-in cells against
+       zh_clockgen and zh_dac_logic), noise and model benches
+   * - N2
+     - On mismatch sample 1 at slow the modulator bench stopped in chunk 0 at
+       76.645 us, a falling CLK edge during reset, with every step limit from
+       40 to 16 ns, and ran only with 13 ns after nine reruns of the whole
+       chunk.
+     - medium
+     - A stopped chunk goes on from the last computed point before the latest
+       mid-phi2 instant that it passed. From that point the stop repeated at
+       every step limit, because the steps at the edge are far below any
+       limit, so a repeated stop is retried from the same point with half
+       the deck's reltol before the chunk is rerun from its start. A run whose
+       list runs out still fails.
+     - tests/test_restart.py, modulator bench on mismatch sample 1 at slow
+       (README, Restartable runs)

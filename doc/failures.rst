@@ -642,3 +642,65 @@ phi1_sample_uvrms, schematic zh_ota     116.1 / 92.1
 With the new noise the model bench gives a peak SNDR of 80.67, 80.92 and
 80.02 dB at typical, slow and fast, against 80.56, 80.71 and 79.59 dB in the
 last sign-off run.
+
+The sampling deck drove S1PB and S1NB from pulse sources of their own, which
+matched S1P and S1N. They are now taken from the true selects in the same way,
+and a test checks it. sampling_settling at slow moved from 23.25 to 22.25 ppm
+(signoff sim of the sampling bench at slow, before and after), because S1PB
+and S1NB now follow VDD during its ramp instead of sitting at the full supply.
+
+Sign-off cost
+-------------
+
+**Power-down slip rerun on the whole modulator.** The planted start-up slip
+of zh_bias was caught on pd_supply_current, so the faults check, which runs
+after every other check with one core a fault, reran a third of the whole
+modulator's power-down sequence at each corner in turn: 21 to 33 minutes at
+the very end of the sign-off. The slip adds 1.7 to 32 uA to zh_bias alone, so
+it is now caught by the row bias_pd_current of the bias_wake deck (zh_bias in
+power-down, at most 150 nA, 0.34 to 82 nA without the slip), whose runs take
+seconds. The pd bench prints the supply figures of the same sequence, so
+pd_supply_current reads it and the pd_supply bench is gone. With the slip, the
+bias_wake run at slow and 1.32 V prints 32.3 uA and voids its wake time,
+because IB1 no longer falls in power-down, so that corner's row is failed by
+the 1.08 V run.
+
+**Sweep on one core.** The PD edge sweep ran its seven chunks one after
+another in one command bench, which signoff counts as one core. It took 46 to
+52 minutes a corner and started about 28 minutes into the sign-off, behind
+the benches of the locked rows. The row now sweeps the chunk index with `at`,
+so each chunk at each corner is a run of its own of about 6 minutes that
+signoff places on a free core. Its CPU goes into the gate switching within
+30 ns after each CLK edge, which every trial needs (93% of the time points,
+on steps of 10 to 30 ps), so no simulator setting was changed. A step limit of
+1 us instead of 200 ns saved 1.3% of the Newton iterations and was left out.
+
+**A restart from just before a stop repeated it.** On mismatch sample 1 at
+slow, chunk 0 of the modulator stopped with 'timestep too small' at VREFP at
+76.645 us, about 4 ns into a falling CLK edge during reset. A restart from the
+computed point before the mid-phi2 instant at 73.711 us stopped at the same
+time with every step limit from 37 down to 10 ns, because the steps near the
+edge are far below any limit and the state at 73.7 us leads to the same
+iterate there. Halving the relative tolerance from that same state takes
+another path through the edge: a 5 us run from it reached its end at 5e-5,
+and also with abstol = 1e-10, where the unchanged deck stopped again. The
+runner now retries a stop that repeats from a restart point once more from
+that point with half the deck's reltol, and only then reruns the chunk from
+its start. On sample 1 chunk 0 then took two restarts and 5.4 minutes of CPU,
+against nine restarts and 21.1 minutes when every retry started from the
+chunk's start.
+
+**Looser charge tolerance drifts the integrators.** With chgtol = 1e-13 in
+the modulator deck, the 16-cycle slow run took 0.65 of the Newton iterations
+of the bench's setting (117,238 against 180,583 on 433 MOS), and the whole
+runs took 25.0, 25.8 and 22.6 minutes of CPU at typical, slow and fast against
+37.8, 38.9 and 37.1 for the bench's setting run just afterwards. The means
+stayed at 0.5 and the supply power within 0.03%, but 36, 18 and 20 of the 256
+decisions differed, and the rail margin at fast moved from 0.36421 to
+0.37098 V. With the same bits, int1 drifted by about 1.9 uV a cycle at
+typical, so y2 was 5 mV off by decision 150, and the comparator decided
+against the sign of y2 at up to 1.79 mV where the reference kept to 0.10 mV.
+The looser tolerance lets the femtofarad nodes of the latch and of the charge
+transfer take coarser steps, which is the likely cause. The bench keeps the default chgtol. chgtol = 3e-14 and
+trapezoidal integration each needed 0.83 of the iterations, and maxord = 3
+changed nothing, so none of them was taken to a whole run.
