@@ -145,7 +145,7 @@ in Icarus with each corner's op-amp gains, CDS residue and noise estimate,
 taken from the ota1, ota2, cds_offset and noise decks on the extracted zh_ota
 (model bench). Its peak SNDR in the 1 kHz band clears the 78 dB limit at every
 corner (table above). The 84 dB stretch is missed, because the input noise is
-13 to 15 uVrms, and a noiseless run of the same model reaches about 84.7 dB.
+10.7 to 13.4 uVrms, and a noiseless run of the same model reaches about 84.7 dB.
 The modulator bench runs the transistor modulator and the model on the same
 +0.2 V input over the same counted window and compares the bitstream means.
 
@@ -263,47 +263,97 @@ means that everything that failed is listed in signoff/pending.
 
 ## CPU time
 
+The budget is one hour of CI on 8 cores for a clean clone with an empty HOME:
+no run longer than the slow modulator run, the faults stage under 5 minutes
+and under 400 core-minutes for the whole sign-off. `.ci/run` times each
+configuration with /usr/bin/time, and tools/ci_cost.py then prints its wall
+time and CPU, the faults stage from its report.json, the five longest runs
+from signoff's run folders (from the command file that signoff writes as a
+run starts to the newest file in its folder) and the sign-off's CPU. A figure
+that it can't read fails CI. The run of 261f871 printed:
+
+```
+configuration zap_hush: 62.7 min of wall time, 480.3 core-minutes, faults stage 1.3 min
+configuration zh_comparator: 0.6 min of wall time, 1.4 core-minutes, no fault listed
+configuration zh_ota: 0.4 min of wall time, 0.5 core-minutes, faults stage 0.1 min
+longest 5 of 199 runs:
+    47.4 min  zap_hush spec/modulator/slow_1p08V_0C
+    46.4 min  zap_hush spec/modulator/fast_1p32V_70C
+    46.2 min  zap_hush spec/modulator/typ_1p20V_27C
+    19.7 min  zap_hush spec/pd/slow_1p08V_0C
+    19.2 min  zap_hush spec/pd/typ_1p20V_27C
+sign-off CPU: 482.2 core-minutes
+CI wall time so far: 63.4 min
+```
+
+The faults stage and the longest run are within the budget. The wall time
+and the CPU are not, and both stay in signoff/pending. The runs added up to
+140 minutes for the three modulator runs, 132 for the 21 runs of the PD edge
+sweep, 103 for the 80 offset samples, 58 for the three pd runs and 52 for
+everything else. With every core busy from the start to the faults stage,
+482 core-minutes need an hour on 8 cores by themselves, so the hour holds only
+once the whole-run cost per cycle drops.
+
+These changes went in for the budget, with the same rows, corners, mismatch
+samples, sweep points and faults as before (each bench at typical, before and
+after):
+
+| change | before | after |
+|---|---|---|
+| power-down slip caught by bias_pd_current (zh_bias alone, bias_wake) instead of pd_supply_current | pd_supply at each corner in turn, 21 to 33 min at the end of the sign-off | bias_wake at each corner and both supply ends, 1.5 min of runs, faults stage 1.3 min |
+| pd_supply_current read from the pd run, pd_supply bench removed | pd_supply 6.63 CPU min, pd 15.40, both idd_max_ua 0.173126 uA | pd alone, 0.1731 uA in the sign-off run |
+| PD edge sweep as an `at` sweep over its chunk index | one run of seven chunks, 46 to 52 min a corner | seven runs of 5.8 to 6.8 CPU min, the same figures in each (edges 40, violations 0, gap_ns 3.78) |
+| pd rows ahead of the sweep's, drawn cells' configurations beside zap_hush's | pd started 40 to 52 min into the sign-off, zh_comparator and zh_ota after it | pd started 23 to 26 min in, the drawn cells' configurations took 0.6 and 0.4 min beside it |
+
+The PD edge sweep's chunk 0 at typical took 209,815 Newton iterations on
+37,197 accepted and 15,190 rejected time points before and after, with all
+639 of its measured lines identical. 93% of its points lie within 30 ns after a
+CLK edge, on steps of 10 to 30 ps, and a 1 us step limit instead of 200 ns
+saved 1.3% of the iterations, so its setting was left alone. The pd bench's
+supply current was still falling by a third across its window
+(idd_window_change -0.33), and the offset bench's 20 us before CLK starts cost
+about 9 s of its 58 s at typical with the node listing and the operating
+point (a 1 us step limit there saved under 1 s), so neither settles longer
+than its figures need and neither was cut.
+
 A 16-cycle run of the whole modulator at slow (20 us of start-up, 34 reset
-cycles and 19 more, `cycles = 16`) is the yardstick, with `rusage all` after
-`tran` and zh_ota extracted. Device evaluation takes about 80 to 88% of the
-time, so the cost follows Newton iterations times devices, and that product is
-the figure we compare, because the CPU seconds of one deck moved by 40% with
-the load of other runs on this shared machine. zh_dac_logic now uses static
-flip-flops of our own (93 MOS instead of 166, 377 in the whole modulator
-instead of 450).
+cycles and 19 more) is the yardstick for the cost of a whole run, with `rusage
+all` after `tran` and zh_ota extracted. Device evaluation takes 80 to 90% of
+the time, so the cost follows Newton iterations times devices, and that is the
+figure we compare, because the CPU seconds of one deck move by 40% with the
+load of other runs. The modulator has 433 MOS, with the standard cells'
+transistors counted (431 in zh_modulator and 2 in the BS load).
 
-| run at slow, 16 cycles | accepted / rejected points | Newton iterations | MOS | device evaluations | user CPU a cycle |
-|---|---|---|---|---|---|
-| kit flip-flops, reltol = 1e-4, alone | 36,770 / 14,473 | 196,649 | 452 | 88.9 M | 7.5 s |
-| own flip-flops, reltol = 1e-4, load average 12 to 15 on 8 cores | 34,359 / 12,723 | 179,178 | 379 | 67.9 M | 6.1 s |
-| own flip-flops, chgtol = 1e-13, on a busy machine | 20,539 / 6,148 | 131,523 | 379 | 49.8 M | 6.1 s |
+| run at slow, 16 cycles | accepted / rejected points | Newton iterations | MOS | device evaluations a cycle |
+|---|---|---|---|---|
+| kit flip-flops, reltol = 1e-4, before the power-down mode | 36,770 / 14,473 | 196,649 | 452 | 1.67 M |
+| the bench's setting | 35,121 / 13,074 | 180,583 | 433 | 1.47 M |
+| abstol = 1e-10 | 34,813 / 13,043 | 177,439 | 433 | 1.44 M |
+| chgtol = 3e-14 | 26,839 / 8,637 | 149,518 | 433 | 1.22 M |
+| trapezoidal integration | 26,281 / 9,274 | 150,010 | 433 | 1.22 M |
+| chgtol = 1e-13 | 19,384 / 5,112 | 117,238 | 433 | 0.95 M |
 
-The bench runs the second setting: 0.76 of the former device evaluations. The
-third setting needed only 0.56 and took 0.51 of the former CPU when both decks
-ran side by side, but in the whole typical run it stopped with 'timestep too
-small' at 965.3 us, as did looser charge tolerances and trtol in the 16-cycle
-run (doc/failures.rst). Half the former cost is therefore not shown, and the
-item stays in signoff/pending.
+maxord = 3 gave exactly the bench's counts. chgtol = 1e-13 cut the whole runs
+to about 0.6 of their CPU, but it drifted int1 by about 1.9 uV a cycle and
+changed 18 to 36 of the 256 decisions (doc/failures.rst), so the bench keeps
+the default. Half the cost is therefore not shown, and the item stays in
+signoff/pending.
 
-In the sign-off run named above the results table, on a loaded machine, the
-whole-circuit benches cost this much (whole_run_cpu_min and restarts of each
-bench, wall time from its run folder):
+In the sign-off run of 261f871 the whole-circuit benches cost this much
+(whole_run_cpu_min and restarts of each bench, wall time from its run folder,
+which for the modulator adds the ota1, ota2, noise and offset decks and the
+model run):
 
 | bench | typical | slow | fast | restarts |
 |---|---|---|---|---|
-| modulator, whole run in chunks | 41.6 min CPU, 43 min wall | 42.3, 44 | 40.4, 42 | 0 / 0 / 0 |
-| pd, power-down sequence and 32 compared decisions | 17.6, 17 | 17.9, 17 | 17.8, 17 | 0 / 0 / 0 |
-| pd_supply, the sequence to the end of power-down | 7.7, 7 | 7.9, 7 | 7.5, 7 | 0 / 0 / 0 |
-| clockgen_pd, 280 PD edges in 7 chunks | 47 min wall | 52 | 46 | 0 / 1 / 0 |
+| modulator, whole run in chunks | 44.2 min CPU, 46.2 min wall | 45.2, 47.4 | 43.8, 46.4 | 0 / 0 / 0 |
+| pd, power-down sequence and 32 compared decisions | 19.0 min CPU, 19.2 min wall | 19.7, 19.7 | 18.8, 18.9 | 0 / 0 / 0 |
+| clockgen_pd, 7 runs of 40 PD edges | 6.0 to 7.3 min wall a run | 5.8 to 9.1 | 5.1 to 6.3 | 0 / 1 / 0 |
 
-The modulator bench's wall time adds the ota1, ota2, noise and offset decks and
-the model run. The modulator bench has `minutes = 90`, pd 90, pd_supply 60 and
-clockgen_pd 90. The planted power-down slip reruns pd_supply at every corner.
-Of the 80 cds_offset samples, 2 took one restart each. In the sign-off run of 6189634 the slow modulator took 8 restarts, six of them
-at one CLK edge (doc/failures.rst), and none in this one.
-The whole `.ci/run` of 04009b7 took 108 minutes of wall time on 8 cores: 78
-for the rows of zap_hush and 30 for its planted faults, most of it the power-down
-slip.
+The PD edge sweep's runs started from 28 to 54 minutes into the sign-off, and
+its one chance stop (chunk 0 at slow) was rerun with the next step limit. Two
+of the 80 cds_offset samples took one restart each. The modulator bench has
+`minutes = 90`, pd 90 and clockgen_pd 90 a run.
 
 ## Repository
 
