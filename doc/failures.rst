@@ -661,9 +661,13 @@ it is now caught by the row bias_pd_current of the bias_wake deck (zh_bias in
 power-down, at most 150 nA, 0.34 to 82 nA without the slip), whose runs take
 seconds. The pd bench prints the supply figures of the same sequence, so
 pd_supply_current reads it and the pd_supply bench is gone. With the slip, the
-bias_wake run at slow and 1.32 V prints 32.3 uA and voids its wake time,
-because IB1 no longer falls in power-down, so that corner's row is failed by
-the 1.08 V run.
+bias_wake run at slow and 1.32 V finds no wake time, because IB1 no longer
+falls in power-down, and signoff voided the whole run for it, so the fault
+check of 261f871 named that run's missing value as the catch. The bench now
+lists wake_us in may_fail, and with the slip all six runs miss
+bias_pd_current by value (1.7 to 32.3 uA), while pd_wake still fails on the
+missing wake time (signoff sim of bias_wake at each corner on a patched copy,
+and 0.34 to 82 nA, all met, on the clean one).
 
 **Sweep on one core.** The PD edge sweep ran its seven chunks one after
 another in one command bench, which signoff counts as one core. It took 46 to

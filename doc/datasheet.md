@@ -191,7 +191,8 @@ about a minute. With the slip the bias draws 16.0 and 25.9 uA at typical (1.08
 and 1.32 V), 18.9 uA at slow and 1.08 V and 1.7 and 5.7 uA at fast, against
 0.34 to 82 nA without (bias_wake through `signoff sim` on a copy with the patch
 applied). At slow and 1.32 V the bias draws 32.3 uA, and that run gives no
-wake time, because IB1 no longer falls in power-down. Before, the sign-off
+wake time, because IB1 no longer falls in power-down, so pd_wake fails there
+too. Before, the sign-off
 caught the same slip on pd_supply_current (21.1, 19.1 and 6.1 uA at typical,
 slow and fast), which reran a third of the whole modulator's sequence at each
 corner.
