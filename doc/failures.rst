@@ -690,9 +690,10 @@ another path through the edge: a 5 us run from it reached its end at 5e-5,
 and also with abstol = 1e-10, where the unchanged deck stopped again. The
 runner now retries a stop that repeats from a restart point once more from
 that point with half the deck's reltol, and only then reruns the chunk from
-its start. On sample 1 chunk 0 then took two restarts and 5.4 minutes of CPU,
-against nine restarts and 21.1 minutes when every retry started from the
-chunk's start.
+its start. On sample 1 the first chunk then took two restarts and 5.4 minutes
+of CPU, against nine restarts and 21.1 minutes when every retry started from
+the chunk's start, and the whole run took 4 restarts and 38.75 minutes against
+9 and 55.4.
 
 **Looser charge tolerance drifts the integrators.** With chgtol = 1e-13 in
 the modulator deck, the 16-cycle slow run took 0.65 of the Newton iterations

@@ -222,6 +222,22 @@ first restarted this deck found the step limit alone to move y1 and y2 by
 1.6 uV within 14 decisions, more than the runner's y1 difference here.
 Chunking added no measurable CPU time.
 
+On mismatch sample 1 at slow, the case that the review found, the modulator
+bench ran through with 4 restarts in 10 chunks and 38.75 minutes of CPU for
+the whole run (bench script run by hand with signoff's header and cells for
+that sample, the runner of 15b344a, 2026-12-25). The first chunk stopped at 76.645 us,
+4 ns into a falling CLK edge during reset, went on from the point at 73.70 us,
+stopped there again with 37 ns, and passed the edge from the same point with
+34 ns and reltol 5e-5, at 5.4 minutes of CPU for the chunk. The second
+stopped within a period of the RSTN release, where no restart instant lies, and
+reran from its start, and the sixth went on from 655.72 us. With every retry from the
+chunk's start the same sample had taken 9 restarts and 55.4 minutes. The
+figures of both runs agree: bitstream_mean 0.5, rail_margin_v 0.268396 and
+0.268404 V, supply_uw 33.2672 and dac_overlap_ns 0. The runs configuration
+holds a row on one mismatch sample for such runs, and `signoff sim
+signoff/runs/zap_hush_runs.toml modulator --corner slow_1p08V_0C --samples 2`
+runs it, with the nominal run and sample 2 beside it.
+
 On mismatch samples 1 and 2 at typical (`offset_chunking`, before the int2 and
 reset changes), the offset bench cut once in mid phi2 of cycle 3 gave the
 offsets of the same deck in one run (-0.01586 and +0.01630 mV) within 0.0013
