@@ -21,10 +21,6 @@ FIGURES = ("edges", "edges_designed", "overlap_edges", "select_edges", "short_ed
            "gap_ns", "sweep_gap_ns", "shortest_pulse_ns", "violations")
 
 
-def say(text):
-    print(text, flush=True)
-
-
 def chunk_index(environment=None, chunks=CHUNKS):
     """The chunk of this run, from the row's `at` sweep (SIGNOFF_CHUNK)."""
     environment = os.environ if environment is None else environment
@@ -66,7 +62,8 @@ def chunk_figures(log):
     return values
 
 
-def run_chunk(header, netlist, folder, chunk, deck=DECK, steps=STEPS, simulate=restart.ngspice, report=say):
+def run_chunk(header, netlist, folder, chunk, deck=DECK, steps=STEPS, simulate=restart.ngspice,
+              report=restart.say):
     """Figures of one chunk and the number of restarts it took."""
     if not steps:
         raise decks.BenchError("no step limits to try")
@@ -93,12 +90,12 @@ def main(simulate=restart.ngspice):
         values, restarts = run_chunk(header, netlist, folder, chunk, simulate=simulate)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     except decks.BenchError as failure:
-        say(f"error: {failure}")
+        restart.say(f"error: {failure}")
         return 1
     for name in FIGURES:
-        say(f"{name} = {values[name]:.6g}")
-    say(f"restarts = {restarts}")
-    say(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+        restart.say(f"{name} = {values[name]:.6g}")
+    restart.say(f"restarts = {restarts}")
+    restart.say(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -19,6 +19,7 @@ CLK_START = 20e-6
 RESET_CYCLES = 34
 CHUNK_CYCLES = 32
 T_STOP = CLK_START + (RESET_CYCLES + 3.25 + CYCLES) * PERIOD
+RELEASE = CLK_START + (RESET_CYCLES + 0.75) * PERIOD
 
 OUTPUTS = ["v(xmod.y1p)", "v(xmod.y1n)", "v(xmod.y2p)", "v(xmod.y2n)"]
 SAVES = ["v(bs)", "v(vdd)", "v(xmod.rst)", "v(xmod.s1p)", "v(xmod.s1n)", "i(vdd)"] + OUTPUTS
@@ -26,24 +27,12 @@ SAVES = ["v(bs)", "v(vdd)", "v(xmod.rst)", "v(xmod.s1p)", "v(xmod.s1n)", "i(vdd)
 
 def boundaries(t_stop=T_STOP, chunk_cycles=CHUNK_CYCLES):
     """Chunk ends in mid phi2, every chunk_cycles cycles, away from decisions and RSTN."""
-    ends = []
-    k = chunk_cycles
-    while CLK_START + (k + 0.75) * PERIOD < t_stop:
-        if k != RESET_CYCLES:
-            ends.append(CLK_START + (k + 0.75) * PERIOD)
-        k += chunk_cycles
-    return ends
+    return restart.mid_phi2_instants(CLK_START, PERIOD, t_stop, [RELEASE], every=chunk_cycles)
 
 
 def restart_points(t_stop=T_STOP):
     """Mid-phi2 instants that a stopped chunk can go on from, clear of the RSTN release."""
-    points = []
-    k = 0
-    while CLK_START + (k + 0.75) * PERIOD < t_stop:
-        if abs(k - RESET_CYCLES) > 1:
-            points.append(CLK_START + (k + 0.75) * PERIOD)
-        k += 1
-    return points
+    return restart.mid_phi2_instants(CLK_START, PERIOD, t_stop, [RELEASE])
 
 
 def transistor_figures(waves, cycles=CYCLES):

@@ -36,26 +36,13 @@ def timing(vdd):
 
 def boundaries(times, t_stop):
     """Chunk ends in mid phi2 every CHUNK_CYCLES cycles, clear of the deck's events."""
-    ends = []
-    k = CHUNK_CYCLES
-    while times["tclk"] + (k + 0.75) * times["period"] < t_stop:
-        end = times["tclk"] + (k + 0.75) * times["period"]
-        if all(abs(end - times[name]) > times["period"] for name in EVENTS):
-            ends.append(end)
-        k += CHUNK_CYCLES
-    return ends
+    return restart.mid_phi2_instants(times["tclk"], times["period"], t_stop,
+                                     [times[name] for name in EVENTS], every=CHUNK_CYCLES)
 
 
 def restart_points(times, t_stop):
     """Mid-phi2 instants that a stopped chunk can go on from, clear of the deck's events."""
-    points = []
-    k = 0
-    while times["tclk"] + (k + 0.75) * times["period"] < t_stop:
-        point = times["tclk"] + (k + 0.75) * times["period"]
-        if all(abs(point - times[name]) > times["period"] for name in EVENTS):
-            points.append(point)
-        k += 1
-    return points
+    return restart.mid_phi2_instants(times["tclk"], times["period"], t_stop, [times[name] for name in EVENTS])
 
 
 def supply_figures(waves, times):

@@ -378,3 +378,13 @@ def test_stopped_chunk_goes_on_from_its_own_point(tmp_path):
     later = np.linspace(origin, 3.25e-6, 30)
     assert np.interp(later - origin, second["time"], second["v(acc)"]) == pytest.approx(
         np.interp(later, first["time"], first["v(acc)"]), abs=2e-6)
+
+
+def test_mid_phi2_instants():
+    # cycles of 1 us from 2 us; instants at 2.75, 3.75, ... us
+    assert restart.mid_phi2_instants(2e-6, 1e-6, 6e-6) == pytest.approx([2.75e-6, 3.75e-6, 4.75e-6, 5.75e-6])
+    assert restart.mid_phi2_instants(2e-6, 1e-6, 9e-6, every=3) == pytest.approx([5.75e-6, 8.75e-6])
+    # within one period of an event, either side and exactly one period, is left out
+    assert restart.mid_phi2_instants(2e-6, 1e-6, 9e-6, clear_of=[5.75e-6]) == pytest.approx(
+        [2.75e-6, 3.75e-6, 7.75e-6, 8.75e-6])
+    assert restart.mid_phi2_instants(2e-6, 1e-6, 2.5e-6) == []

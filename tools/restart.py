@@ -106,6 +106,20 @@ def read_parameters(lines, parameters=None):
     return values
 
 
+def mid_phi2_instants(clk_start, period, t_stop, clear_of=(), every=1):
+    """Instants three quarters into CLK cycles every, 2 every, ... (every 1: from cycle 0)
+    before t_stop, with CLK low and away from its edges, leaving out those within one
+    period of a time in clear_of. Chunk ends and restart points are such instants."""
+    instants = []
+    k = every if every > 1 else 0
+    while clk_start + (k + 0.75) * period < t_stop:
+        instant = clk_start + (k + 0.75) * period
+        if all(abs(instant - event) > period * (1 + 1e-9) for event in clear_of):
+            instants.append(instant)
+        k += every
+    return instants
+
+
 def _format(value):
     return f"{value:.12g}"
 
