@@ -431,3 +431,10 @@ to the drawn zh_bias and the decimator rates, which are not built yet.
        list runs out still fails.
      - tests/test_restart.py, modulator bench on mismatch sample 1 at slow
        (README, Restartable runs)
+   * - N3
+     - The noise figures named no source, but the bench counts 10 kohm per
+       side, and a shorted input raises the estimate.
+     - low
+     - Datasheet, README and pending row name that source and the
+       shorted-input miss at typical.
+     - noise bench

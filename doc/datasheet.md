@@ -14,7 +14,7 @@ their schematics with estimated wire loads. A PD input turns the channel off
 
 | key figure | typical | slow | fast | run |
 |---|---|---|---|---|
-| input noise, 0.5 Hz to 1 kHz, estimate (limit 20 uVrms, stretch 12) | 11.9 uVrms | 10.7 uVrms | 13.4 uVrms | noise bench, zh_ota extracted |
+| input noise, 0.5 Hz to 1 kHz, estimate with 10 kohm per side at the input (limit 20 uVrms, stretch 12) | 11.9 uVrms | 10.7 uVrms | 13.4 uVrms | noise bench, zh_ota extracted |
 | supply power (limit 100 uW at typical) | 47.9 uW | 33.6 uW | 69.6 uW | modulator bench, zh_ota and zh_comparator extracted |
 | peak SNDR in 1 kHz (limit 78 dB) | 80.7 dB | 80.9 dB | 80.0 dB | model bench, with each corner's figures from the extracted zh_ota |
 | VDD current in power-down, worst state (limit 1 uA) | 0.173 uA | 0.162 uA | 0.498 uA | pd bench, zh_ota and zh_comparator extracted |
@@ -230,11 +230,15 @@ modulator bench's sign-off run beside them.
 The noise bench holds each phase static, integrates the .noise spectrum of the
 voltage across Cs1 over 1 Hz to 10 GHz, weights it below fs/3 by the CDS
 transfer 4 sin^2(pi f / 2 fs), and keeps 1/128 of the sum of both phases in the
-band. It is an estimate, because ngspice has no periodic noise analysis. At
-typical, with zh_ota extracted, it gives about 94 uVrms a sample in phi1 and
-96 uVrms in phi2, and 11.9 uVrms in the band (10.7 at slow, 13.4 at fast, sign-off run of 261f871).
-The plan's budget was 10.5 uVrms. The 12 uVrms stretch goal is met at typical
-and slow and missed at fast. Each phase sets only its true phase and select
+band. It is an estimate, because ngspice has no periodic noise analysis. The
+input is fed through 10 kohm per side, and that source's noise is counted. A
+lower source impedance lets more of OTA1's noise onto Cs1 in phi1, so the
+estimate rises, and with the input shorted the 12 uVrms stretch is missed at
+typical as well as at fast. At typical, with zh_ota extracted, it gives about
+94 uVrms a sample in phi1 and 96 uVrms in phi2, and 11.9 uVrms in the band
+(10.7 at slow, 13.4 at fast, sign-off run of 261f871). The plan's budget was
+10.5 uVrms. With that source, the 12 uVrms stretch goal is met at typical and
+slow and missed at fast. Each phase sets only its true phase and select
 signals, and every complement is VDD less its true signal, because the deck
 once held S1NB low in phi1, which let both S1N gates tie the Cs1 bottom plates
 towards the references while the input gates sampled and read 13.4, 12.1 and
