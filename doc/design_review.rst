@@ -435,6 +435,6 @@ to the drawn zh_bias and the decimator rates, which are not built yet.
      - The noise figures named no source, but the bench counts 10 kohm per
        side, and a shorted input raises the estimate.
      - low
-     - Datasheet, README and pending row name that source and the
-       shorted-input miss at typical.
-     - noise bench
+     - Datasheet, README and pending row name the source and the
+       shorted-input miss.
+     - rinp and rinn of the noise bench

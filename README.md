@@ -140,14 +140,15 @@ shows the first 64 counted cycles of the typical run.
 
 ![modulator at typical](doc/plots/modulator_typ.png)
 
-The real-number model (model/zh_modulator_model.sv) runs the loop equations
-in Icarus with each corner's op-amp gains, CDS residue and noise estimate,
-taken from the ota1, ota2, cds_offset and noise decks on the extracted zh_ota
-(model bench). Its peak SNDR in the 1 kHz band clears the 78 dB limit at every
-corner (table above). The 84 dB stretch is missed, because the input noise is
-10.7 to 13.4 uVrms with 10 kohm per side at the input, and a noiseless run of the same model reaches about 84.7 dB.
-The modulator bench runs the transistor modulator and the model on the same
-+0.2 V input over the same counted window and compares the bitstream means.
+The real-number model (model/zh_modulator_model.sv) runs the loop equations in
+Icarus with each corner's op-amp gains, CDS residue and noise estimate, taken
+from the ota1, ota2, cds_offset and noise decks on the extracted zh_ota (model
+bench). Its peak SNDR in the 1 kHz band clears the 78 dB limit at every corner
+(table above). The 84 dB stretch is missed, because the input noise is 10.7 to
+13.4 uVrms with 10 kohm per side at the input, and a noiseless run of the same
+model reaches about 84.7 dB. The modulator bench runs the transistor modulator
+and the model on the same +0.2 V input over the same counted window and
+compares the bitstream means.
 
 The decimator zh_sinc3 (rtl/zh_sinc3.sv) is a sinc3 filter by 128 with 23-bit
 arithmetic. Its self-checking testbench compares every word with an integer
